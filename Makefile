@@ -7,14 +7,11 @@ COSIM    := build/rtl/grest_ctrl_cosim.vvp
 CONFIG   := signoff/grest.toml
 JOBS     ?= $(shell nproc)
 
-.PHONY: all netlists schematics rtl sim-typ corners cal test signoff ci layout extract model datasheet clean
+.PHONY: all netlists rtl sim-typ corners cal test signoff ci layout extract model datasheet clean
 
 all: netlists rtl
 
 netlists: $(NETLISTS)
-
-schematics:
-	for cell in $(basename $(notdir $(wildcard xschem/tables/*.py))); do python3 xschem/draw.py $$cell || exit 1; done
 
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem

@@ -82,9 +82,8 @@ signoff/pending lists what is open and why.
 | grest_cell | spice/grest_cell.spice | vin vout sample strobe swap enable d5 d4 d3 d2 d1 d0 cmp ibias vdd vss |
 | grest_ctrl | rtl/grest_ctrl.sv | clk rst_n refresh cmp, sample strobe swap enable trim[5:0] cal_done |
 
-The leaf schematics are drawn by `xschem/draw.py` from the device tables in xschem/tables/
-(`make schematics`), and the table is what is edited. `make netlists` writes their SPICE
-netlists into build/xschem/. ibias takes 10 uA from the supply. Every logic pin is driven
+The leaf schematics are the sources and are edited in xschem. `make netlists` writes their
+SPICE netlists into build/xschem/. ibias takes 10 uA from the supply. Every logic pin is driven
 from a sky130_fd_sc_hd__buf_2 in the benches.
 
 ## Calibration
