@@ -3,7 +3,4 @@
 xswitch vin vhold sample vdd vss grest_bootswitch
 xhold vhold vss grest_holdcap
 xbuffer vhold vout vout ibias vbn vbp trima trimb vdd vss grest_buffer
-
-* vin route beside vhold at the switch (estimate)
-cvinhold vin vhold 0.3f
 .ends grest_core

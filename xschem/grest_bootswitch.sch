@@ -483,16 +483,3 @@ N 1880 330 1880 360 {lab=charge}
 N 1880 360 1880 390 {lab=charge}
 N 1880 360 2240 360 {lab=charge}
 C {devices/lab_pin.sym} 2240 360 0 1 {name=l50 lab=charge}
-T {wire loads} 0 800 0 0 0.3 0.3 {}
-C {devices/capa.sym} 100 880 0 0 {name=Cwiregate m=1 value=5f}
-C {devices/lab_pin.sym} 100 850 0 0 {name=lw900 lab=gate}
-C {devices/lab_pin.sym} 100 910 0 0 {name=lw901 lab=vss}
-T {estimate} 130 870 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 880 0 0 {name=Cwirectop m=1 value=5f}
-C {devices/lab_pin.sym} 300 850 0 0 {name=lw902 lab=ctop}
-C {devices/lab_pin.sym} 300 910 0 0 {name=lw903 lab=vss}
-T {estimate} 330 870 0 0 0.2 0.2 {}
-C {devices/capa.sym} 500 880 0 0 {name=Cwirecbot m=1 value=5f}
-C {devices/lab_pin.sym} 500 850 0 0 {name=lw904 lab=cbot}
-C {devices/lab_pin.sym} 500 910 0 0 {name=lw905 lab=vss}
-T {estimate} 530 870 0 0 0.2 0.2 {}

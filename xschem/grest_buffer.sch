@@ -25,7 +25,7 @@ N -160 -220 40 -220 {lab=ibias}
 N 40 -220 40 -190 {lab=ibias}
 N 40 -220 420 -220 {lab=ibias}
 N 420 -220 420 -130 {lab=ibias}
-C {sky130_fd_pr/res_high_po.sym} 40 -160 0 0 {name=RBN W=1 L=20 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 40 -160 0 0 {name=RBN W=0.69 L=13.48 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 -160 0 0 {name=l1 lab=vss}
 T {filters vbn for the DAC
 and comparator mirrors.
@@ -97,23 +97,26 @@ N 760 -250 820 -250 {lab=vbp}
 N 820 -270 820 -250 {lab=vbp}
 N 820 -250 820 -130 {lab=vbp}
 N 760 -380 1970 -380 {lab=vbp}
-C {sky130_fd_pr/res_high_po.sym} 1160 -300 0 0 {name=RWELL W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1160 -300 0 0 {name=RWELL W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1160 -330 0 1 {name=l8 lab=vdd}
 C {devices/lab_pin.sym} 1140 -300 0 0 {name=l9 lab=vss}
-T {200 kohm to vdd. The pair's
-gate-to-well capacitance would
-put vdd ripple on vhold} 1260 -330 0 0 0.2 0.2 {}
+T {110 kohm to vdd, 0.8 us with
+CWELL. The pair's gate-to-well
+capacitance would put vdd ripple
+on vhold} 1260 -330 0 0 0.2 0.2 {}
 N 1160 -270 1160 -250 {lab=well}
 N 1160 -250 1160 -230 {lab=well}
 C {devices/lab_wire.sym} 1160 -250 0 0 {name=l10 lab=well}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 -200 0 0 {name=CWELL model=cap_mim_m3_1 W=44.5 L=44.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 -200 0 0 {name=CWELL model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 1160 -170 0 1 {name=l11 lab=vss}
-T {4 pF MIM in four 22.2 um units,
-pole near 200 kHz,
-15 dB more rejection at 1 MHz.
-A gate capacitor here would sit
-at vdd plus the pair's kick,
-over 1.98 V at ff_hot} 1260 -220 0 0 0.2 0.2 {}
+T {7.3 pF MIM in four 30 um units,
+pole near 200 kHz, 15 dB more
+rejection at 1 MHz. Twice the
+first 4 pF halves the well's kick
+from a sampled step, which reaches
+vhold after sample falls. A gate
+capacitor here would sit at vdd
+plus the kick, over 1.98 V at ff_hot} 1260 -220 0 0 0.2 0.2 {}
 N 1970 -380 1970 -300 {lab=vbp}
 N 1970 -300 1990 -300 {lab=vbp}
 N 1970 -380 3260 -380 {lab=vbp}
@@ -284,7 +287,7 @@ N 2700 40 2740 40 {lab=trimb}
 N 2840 -20 2840 -60 {lab=trimb}
 N 2840 -20 2840 100 {lab=trimb}
 N 2840 100 3280 100 {lab=trimb}
-C {sky130_fd_pr/res_high_po.sym} 2840 -90 2 1 {name=RZERO W=1 L=6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2840 -90 2 1 {name=RZERO W=0.69 L=3.83 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2820 -90 0 0 {name=l25 lab=vss}
 T {nulling resistor,
 2.33 kohm against
@@ -383,16 +386,3 @@ N 3840 -270 3840 -220 {lab=out}
 N 3320 -220 3580 -220 {lab=out}
 N 3580 -220 3840 -220 {lab=out}
 N 3840 -220 3960 -220 {lab=out}
-T {wire loads} 0 560 0 0 0.3 0.3 {}
-C {devices/capa.sym} 100 640 0 0 {name=CWTAIL m=1 value=5f}
-C {devices/lab_pin.sym} 100 610 0 0 {name=lw900 lab=tail}
-C {devices/lab_pin.sym} 100 670 0 0 {name=lw901 lab=vss}
-T {estimate} 130 630 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 640 0 0 {name=CWTRIMB m=1 value=5f}
-C {devices/lab_pin.sym} 300 610 0 0 {name=lw902 lab=trimb}
-C {devices/lab_pin.sym} 300 670 0 0 {name=lw903 lab=vss}
-T {estimate} 330 630 0 0 0.2 0.2 {}
-C {devices/capa.sym} 500 640 0 0 {name=CWOUT m=1 value=10f}
-C {devices/lab_pin.sym} 500 610 0 0 {name=lw904 lab=out}
-C {devices/lab_pin.sym} 500 670 0 0 {name=lw905 lab=vss}
-T {estimate} 530 630 0 0 0.2 0.2 {}

@@ -9,7 +9,7 @@ C {devices/iopin.sym} 200 100 0 0 {name=p2 lab=vss}
 T {hold capacitor} 0 -200 0 0 0.4 0.4 {}
 N 100 -100 200 -100 {lab=top}
 N 100 -100 100 -30 {lab=top}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 0 0 0 {name=C1 model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 0 0 0 {name=C1 model=cap_mim_m3_1 W=15.7 L=15.7 MF=4 spiceprefix=X}
 N 100 30 100 100 {lab=vss}
 N 100 100 200 100 {lab=vss}
 T {four 15.7 um units, as Magic draws MIM
