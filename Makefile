@@ -7,7 +7,7 @@ COSIM    := build/rtl/grest_ctrl_cosim.vvp
 CONFIG   := signoff/grest.toml
 JOBS     ?= $(shell nproc)
 
-.PHONY: all netlists rtl sim-typ corners cal test signoff ci layout extract model datasheet clean
+.PHONY: all netlists rtl lvs sim-typ corners cal test signoff ci layout layout-png extract model datasheet clean
 
 all: netlists rtl
 
@@ -46,7 +46,48 @@ ci: all
 	cat signoff/pending
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run -j $(JOBS) $$config || exit 1; done
 
-layout extract model datasheet:
+# grest_core: LVS netlist from its leaves, layout drawn by Magic, extraction by signoff
+CORE_LEAVES := grest_bootswitch grest_holdcap grest_buffer
+MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+lvs: build/lvs/grest_core.spice
+
+build/lvs/grest_core.spice: $(CORE_LEAVES:%=build/xschem/%.spice) spice/grest_core.spice
+	@mkdir -p build/lvs
+	cat $^ > $@
+
+layout: build/layout/grest_core.gds
+
+build/layout/grest_core.gds: layout/grest_core.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/grest_core.tcl < /dev/null > magic.log 2>&1 || (tail -20 magic.log; exit 1)
+	@test -s $@ || (echo "$@: Magic wrote no layout"; tail -20 build/layout/magic.log; exit 1)
+
+extract: layout lvs
+	signoff extract signoff/grest_core.toml grest_core
+
+# Picture of the drawn core for the documents, by KLayout's Python module
+PYTHON_EXE ?= python3
+define LAYOUT_PNG
+import os, sys
+import klayout.lay as lay
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.load_layout(sys.argv[1], 0)
+view.load_layer_props(os.path.expandvars("$$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+view.max_hier()
+view.zoom_fit()
+view.save_image(sys.argv[2], 900, 860)
+endef
+export LAYOUT_PNG
+
+layout-png: doc/grest_core_layout.png
+
+doc/grest_core_layout.png: build/layout/grest_core.gds
+	$(PYTHON_EXE) -c "$$LAYOUT_PNG" $< $@
+
+model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

@@ -1,0 +1,398 @@
+# grest_core: bootstrapped switch, hold capacitor and buffer, drawn with the kit's generators
+
+# Device sizes: width, length and fingers in um
+array set size {
+    Mmain {2 0.15}  Mbottom {1 0.15}  Mcharge {1 0.15}  Mchargefast {1 0.15}
+    Mtop {1 0.15}  Mgate {2 0.35}  Mpullup {1 0.35}  Mpulldown {1 0.15}
+    Mcascode {1 0.15}  Mrelease {1 0.15}  Mreleasefast {1 0.15}
+    inv_n {0.42 0.15}  inv_p {0.84 0.35}  Minv5n {1 0.15}  Minv5p {0.42 1}
+    MBN {4 2}  MBPN {4 2}  MBP {8 1}  MTAIL {8 1}  MSOURCE {8 1}
+    pair {13 1 2}  load {6 1.5}  MDRIVE {11 1.5 10}
+}
+# Resistors: length in um, width by generator
+set rbn_l 13.48
+set rzero_l 3.83
+set res_w 0p69
+set rwell_l 110
+set rwell_turns 10
+# Capacitor units: side in um and units a side
+set boost_w 10
+set hold_w 15.7
+set hold_n 2
+set cwell_w 30
+set cwell_n 2
+set miller_w 27.5
+
+# Drawing rules
+set pitch 0.8
+set gap 2.0
+
+drc off
+units internal
+snap internal
+load grest_core
+box values 0 0 0 0
+
+proc internal {um} { expr {round($um * 200)} }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [internal [expr {min($x1, $x2)}]] [internal [expr {min($y1, $y2)}]] [internal [expr {max($x1, $x2)}]] [internal [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# Straight wire along x or y, centred on the given line
+proc hwire {layer y x1 x2 {w 0.3}} { rect $layer $x1 [expr {$y - $w/2}] $x2 [expr {$y + $w/2}] }
+proc vwire {layer x y1 y2 {w 0.3}} { rect $layer [expr {$x - $w/2}] $y1 [expr {$x + $w/2}] $y2 }
+
+# Via stack between two metal levels (1 = metal1 ... 4 = metal4); pads are lower and upper metal, width and height
+proc via {x y from to} {
+    set cut {{} via1 via2 via3}
+    set side {{} 0.26 0.28 0.32}
+    set pads {{} {m1 0.26 0.5 m2 0.5 0.3} {m2 0.5 0.3 m3 0.5 0.5} {m3 0.5 0.5 m4 0.5 0.5}}
+    for {set n $from} {$n < $to} {incr n} {
+        foreach {layer w h} [lindex $pads $n] {
+            rect $layer [expr {$x - $w / 2}] [expr {$y - $h / 2}] [expr {$x + $w / 2}] [expr {$y + $h / 2}]
+        }
+        set h [expr {[lindex $side $n] / 2}]
+        rect [lindex $cut $n] [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    }
+}
+
+# Generate a device and put its cell origin at (x, y); returns its fixed box in um about the origin
+proc place {name device x y args} {
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$device $name {*}$args
+    set fixed [lmap v [cellname list property [instance list celldef $name] FIXED_BBOX] {expr {$v / 200.0}}]
+    select cell $name
+    set dx [expr {$x + [lindex $fixed 0]}]
+    set dy [expr {$y + [lindex $fixed 1]}]
+    move [expr {$dx < 0 ? "w" : "e"}] [internal [expr {abs($dx)}]]
+    move [expr {$dy < 0 ? "s" : "n"}] [internal [expr {abs($dy)}]]
+    select clear
+    return $fixed
+}
+
+# Tap: a metal1 stub from a device terminal to the track of its net, with a via onto the track
+proc tap {row net x yfrom {w 0.23}} {
+    global track span
+    if {$net eq "-"} return
+    set y $track($row,$net)
+    vwire m1 $x $yfrom $y $w
+    via $x $y 1 2
+    lappend span($row,$net) $x
+}
+
+# A row of devices: gate tracks above, source, drain and body tracks below
+proc row {name x ytop gnets snets devices} {
+    global size pitch track dev gap
+    set top [expr {$ytop - $pitch * [llength $gnets] - 0.6}]
+    set k 0
+    foreach net $gnets { set track(${name}g,$net) [expr {$ytop - $pitch * [incr k] + 0.4}] }
+    set bottom $top
+    set placed {}
+    foreach spec $devices {
+        lassign $spec device type nets space extra
+        if {$space ne ""} { set x [expr {$x + $space}] }
+        if {[string match res* $type]} {
+            lassign [split $type :] type turns
+            set length [lindex $size($device) 0]
+            set args [list l $length viagl 100]
+            if {$turns ne ""} { lappend args nx $turns snake 1 }
+        } else {
+            lassign [concat $size($device) 1] w l nf
+            set args [list w $w l $l nf $nf botc 0 viagl 100 {*}$extra]
+        }
+        box values 0 0 0 0
+        magic::gencell sky130::sky130_fd_pr__$type $device {*}$args
+        set fixed [lmap v [cellname list property [instance list celldef $device] FIXED_BBOX] {expr {$v / 200.0}}]
+        set width [expr {[lindex $fixed 2] - [lindex $fixed 0]}]
+        set height [expr {[lindex $fixed 3] - [lindex $fixed 1]}]
+        # Rings of unequal height cannot share a side, and separate wells need 1.27 um
+        if {$space eq "" && [info exists last] && $last != $height} { set x [expr {$x + $gap}] }
+        set last $height
+        select cell $device
+        move e [internal $x]
+        move [expr {$top < $height ? "s" : "n"}] [internal [expr {abs($top - $height)}]]
+        select clear
+        set cx [expr {$x + $width / 2}]
+        set cy [expr {$top - $height / 2}]
+        set dev($device) [list $cx $cy $width $height]
+        lappend placed [list $device $type $nets $cx $cy $width $height $args]
+        set bottom [expr {min($bottom, $top - $height)}]
+        set x [expr {$x + $width}]
+    }
+    set k 0
+    foreach net $snets { set track(${name}s,$net) [expr {$bottom - $pitch * [incr k] - 0.2}] }
+    foreach item $placed {
+        lassign $item device type nets cx cy width height args
+        set ytop [expr {$cy + $height / 2}]
+        set ybot [expr {$cy - $height / 2}]
+        set ring [expr {$cx - $width / 2}]
+        if {[string match *fet* $type]} {
+            lassign $nets g s d b
+            lassign [concat $size($device) 1] w l nf
+            for {set f 0} {$f < $nf} {incr f} {
+                tap ${name}g $g [expr {$cx + ($f - ($nf - 1) / 2.0) * ($l + 0.29)}] [expr {$ytop - 0.51}]
+            }
+            for {set f 0} {$f <= $nf} {incr f} {
+                tap ${name}s [expr {$f % 2 ? $d : $s}] [expr {$cx + ($f - $nf / 2.0) * ($l + 0.29)}] $cy
+            }
+            tap ${name}s $b $ring $cy
+        } elseif {[dict exists $args snake]} {
+            # Snake ends sit on local interconnect only, so each takes a contact to metal1
+            lassign $nets first second body
+            set turns [dict get $args nx]
+            set y [expr {$ybot + 1.65}]
+            foreach net [list $first $second] side {-1 1} {
+                set xt [expr {$cx + $side * ($turns - 1) / 2.0 * 0.83}]
+                rect mcon [expr {$xt - 0.085}] [expr {$y - 0.085}] [expr {$xt + 0.085}] [expr {$y + 0.085}]
+                rect m1 [expr {$xt - 0.145}] [expr {$y - 0.3}] [expr {$xt + 0.145}] [expr {$y + 0.3}]
+                tap ${name}s $net $xt $y
+            }
+            tap ${name}s $body $ring $cy
+        } else {
+            lassign $nets first second body
+            tap ${name}g $first $cx [expr {$ytop - 0.8}]
+            tap ${name}s $second $cx [expr {$ybot + 0.8}]
+            tap ${name}s $body $ring $cy
+        }
+    }
+    return [expr {$bottom - $pitch * [llength $snets] - 0.6}]
+}
+
+# Riser: a metal3 line joining the tracks of one net in the given rows
+proc riser {net x rows {ends {}}} {
+    global track span
+    set ys $ends
+    foreach row $rows {
+        foreach side {g s} {
+            if {![info exists track($row$side,$net)]} continue
+            set y $track($row$side,$net)
+            lappend ys $y
+            via $x $y 2 3
+            lappend span($row$side,$net) $x
+        }
+    }
+    vwire m3 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.4
+}
+
+# Tracks, drawn once every tap and riser is known
+proc tracks {} {
+    global track span
+    foreach key [array names track] {
+        if {![info exists span($key)]} continue
+        hwire m2 $track($key) [expr {[tcl::mathfunc::min {*}$span($key)] - 0.3}] [expr {[tcl::mathfunc::max {*}$span($key)] + 0.3}]
+    }
+}
+
+# Half width and half height of the bottom plates of an n by n capacitor array
+proc mim_half {w n} {
+    list [expr {($n * ($w + 1.86) + ($n - 1) * 1.2) / 2}] [expr {($n * ($w + 0.4) + ($n - 1) * 1.2) / 2}]
+}
+
+# Capacitor array centred at (x, y): top plates joined by a metal4 bar above, bottom plates by a metal3 bar below
+proc mim {name x y w n} {
+    place $name cap_mim_m3_1 $x $y w $w l $w nx $n ny $n
+    set px [expr {$w + 3.06}]
+    lassign [mim_half $w $n] hx hy
+    set tops {}
+    for {set k 0} {$k < $n} {incr k} {
+        set xt [expr {$x + ($k - ($n - 1) / 2.0) * $px - 0.73}]
+        vwire m4 $xt [expr {$y + $hy - 1.0}] [expr {$y + $hy + 1.8}] 1.0
+        lappend tops $xt
+    }
+    rect m4 [expr {[lindex $tops 0] - 0.5}] [expr {$y + $hy + 1.2}] [expr {[lindex $tops end] + 0.5}] [expr {$y + $hy + 1.8}]
+    rect m3 [expr {$x - $hx}] [expr {$y - $hy - 1.0}] [expr {$x + $hx}] [expr {$y - $hy}]
+    return [list [expr {$x - $hx}] [expr {$y - $hy - 1.0}] [expr {$x + $hx}] [expr {$y + $hy + 1.8}] $tops]
+}
+
+proc track_y {row net} {
+    global track
+    return $track($row,$net)
+}
+
+proc port {name layer x y} {
+    box values [internal $x] [internal $y] [internal $x] [internal $y]
+    label $name c $layer
+}
+
+set size(RBN) $rbn_l
+set size(RZERO) $rzero_l
+# Magic extracts each turn of the snake 0.248 um short, so the straight parts make up for it
+set size(RWELL) [format %.2f [expr {($rwell_l + 0.248 * ($rwell_turns - 1)) / double($rwell_turns)}]]
+foreach n {1 2 3 4} {
+    set size(Minv${n}n) $size(inv_n)
+    set size(Minv${n}p) $size(inv_p)
+}
+foreach n {1 2 3} { set size(MSOURCE$n) $size(MSOURCE) }
+foreach n {MINA1 MINA2 MINB1 MINB2 dummy1 dummy2 dummy3 dummy4} { set size($n) $size(pair) }
+foreach n {MLOADA1 MLOADA2 MLOADB1 MLOADB2} { set size($n) $size(load) }
+
+# Switch: pfets, then nfets with Mmain at the right end next to the hold capacitor
+set y [row SP 0 0 {sample sampleb sampled release released pgate gate} {vdd sampleb sampled release released charge pgate ctop gate} {
+    {Minv1p pfet_01v8 {sample vdd sampleb vdd}}
+    {Minv2p pfet_01v8 {sampleb vdd sampled vdd}}
+    {Minv3p pfet_01v8 {sampled vdd release vdd}}
+    {Minv4p pfet_01v8 {release vdd released vdd}}
+    {Minv5p pfet_01v8 {released vdd charge vdd}}
+    {Mpullup pfet_01v8 {sample vdd pgate vdd}}
+    {Mtop pfet_01v8 {gate vdd ctop ctop} 2.0}
+    {Mgate pfet_01v8 {pgate ctop gate ctop}}
+}]
+set y [row SN 0 $y {sample sampleb sampled release released charge gate vdd vss} {vss sampleb sampled release released charge chargefoot cbot pgate releasefoot cascode gate vin} {
+    {Minv1n nfet_01v8 {sample vss sampleb vss}}
+    {Minv2n nfet_01v8 {sampleb vss sampled vss}}
+    {Minv3n nfet_01v8 {sampled vss release vss}}
+    {Minv4n nfet_01v8 {release vss released vss}}
+    {Minv5n nfet_01v8 {released vss charge vss}}
+    {Mchargefast nfet_01v8 {sampleb vss chargefoot vss}}
+    {Mcharge nfet_01v8 {charge chargefoot cbot vss}}
+    {Mpulldown nfet_01v8 {sample cbot pgate vss}}
+    {Mreleasefast nfet_01v8 {sampleb vss releasefoot vss}}
+    {Mrelease nfet_01v8 {release releasefoot cascode vss}}
+    {Mcascode nfet_01v8 {vdd cascode gate vss}}
+    {Mbottom nfet_01v8 {gate vin cbot vss}}
+    {Mmain nfet_01v8 {gate - - vss} {} {viasrc 0 viadrn 0}}
+}]
+
+# Boost capacitor above the switch, and the switch risers
+set boost [mim Cboost 6.5 [expr {$boost_w / 2 + 3.2}] $boost_w 1]
+set boost_bar [expr {[lindex $boost 3] - 0.3}]
+foreach {net x} {sample 0.6 sampleb 1.8 sampled 3.0 release 4.2 released 5.4 charge 6.6 pgate 7.8 gate 9.0} {
+    riser $net $x {SP SN}
+}
+riser cbot 11.4 {SP SN} [expr {[lindex $boost 1] + 0.5}]
+riser ctop 13.4 {SP} $boost_bar
+via 13.4 $boost_bar 3 4
+hwire m4 $boost_bar [lindex $boost 4] 13.4 0.6
+riser vdd 15.0 {SP SN} 18.0
+riser vss 16.6 {SN}
+
+# Mmain: source and drain strips stay on local interconnect, contacted at opposite ends,
+# so that vin and vhold face each other over as little metal as possible
+lassign $dev(Mmain) main_cx main_cy
+set main_half [expr {([lindex $size(Mmain) 1] + 0.29) / 2}]
+set main_x [expr {$main_cx + $main_half}]
+set main_y [expr {$main_cy + 0.5}]
+foreach x [list [expr {$main_cx - $main_half}] $main_x] y [list [expr {$main_cy - 0.85}] $main_y] {
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect m1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
+}
+tap SNs vin [expr {$main_cx - $main_half}] [expr {$main_cy - 0.85}]
+set shield_x [expr {$main_x + 3.0}]
+lassign [mim_half $hold_w $hold_n] hx hy
+set hold_x [expr {$shield_x + 2.2 + $hx}]
+set hold_y [expr {$main_y - $hy - 1.5}]
+set hold [mim Chold $hold_x $hold_y $hold_w $hold_n]
+set vhold_y [expr {[lindex $hold 3] - 0.3}]
+hwire m1 $main_y [expr {$main_x - 0.145}] [expr {$main_x + 1.6}] 0.23
+via [expr {$main_x + 1.6}] $main_y 1 4
+hwire m4 $vhold_y [expr {$main_x + 1.6}] [lindex $hold 4 0] 0.6
+vwire m3 $shield_x [expr {$main_y + 6}] [lindex $hold 1] 1.0
+hwire m3 [expr {[lindex $hold 1] + 0.5}] $shield_x [lindex $hold 0] 1.0
+
+# Buffer: bias and output pfets, the pair with its dummies, nfets and resistors
+set bx [expr {[lindex $hold 2] + $gap + 1.0}]
+set y [row BP $bx -4 {vbp} {vdd vbp tail vout} {
+    {MBP pfet_01v8 {vbp vdd vbp vdd}}
+    {MTAIL pfet_01v8 {vbp vdd tail vdd}}
+    {MSOURCE1 pfet_01v8 {vbp vdd vout vdd}}
+    {MSOURCE2 pfet_01v8 {vbp vdd vout vdd}}
+    {MSOURCE3 pfet_01v8 {vbp vdd vout vdd}}
+}]
+set y [row PA $bx [expr {$y - $gap}] {vout vhold well} {tail trima trimb well} {
+    {dummy1 pfet_01v8_lvt {well well well well}}
+    {MINA1 pfet_01v8_lvt {vout tail trima well}}
+    {MINB1 pfet_01v8_lvt {vhold tail trimb well}}
+    {dummy2 pfet_01v8_lvt {well well well well}}
+}]
+set y [row PB $bx $y {vout vhold well} {tail trima trimb well} {
+    {dummy3 pfet_01v8_lvt {well well well well}}
+    {MINB2 pfet_01v8_lvt {vhold tail trimb well}}
+    {MINA2 pfet_01v8_lvt {vout tail trima well}}
+    {dummy4 pfet_01v8_lvt {well well well well}}
+}]
+set y [row BN $bx [expr {$y - $gap}] {vbn trima trimb} {vss ibias vbp trima trimb vout} {
+    {MBN nfet_01v8 {vbn vss ibias vss}}
+    {MBPN nfet_01v8 {vbn vss vbp vss}}
+    {MLOADA1 nfet_01v8_lvt {trima vss trima vss}}
+    {MLOADB1 nfet_01v8_lvt {trima vss trimb vss}}
+    {MLOADA2 nfet_01v8_lvt {trima vss trima vss}}
+    {MLOADB2 nfet_01v8_lvt {trima vss trimb vss}}
+    {MDRIVE nfet_01v8_lvt {trimb vss vout vss}}
+}]
+set y [row BR $bx $y {vbn zero} {ibias trimb trima well vdd vss} [list \
+    [list RBN res_high_po_$res_w {vbn ibias vss}] \
+    [list RZERO res_high_po_$res_w {zero trimb vss} 1.0] \
+    [list RWELL res_high_po_0p35:$rwell_turns {well vdd vss} 1.0] \
+]]
+
+# One n-well around the pair and its dummies
+lassign $dev(dummy1) x1 y1 width height
+lassign $dev(dummy4) x2 y2
+rect nwell [expr {$x1 - $width / 2 - 0.2}] [expr {$y2 - $height / 2 - 0.2}] [expr {$x2 + $width / 2 + 0.2}] [expr {$y1 + $height / 2 + 0.2}]
+
+set k 0
+foreach {net rows} {vout {BP PA PB BN} vhold {PA PB} tail {BP PA PB} vbp {BP BN} well {PA PB BR}
+        trima {PA PB BN BR} trimb {PA PB BN BR} vbn {BN BR} ibias {BN BR} zero {BR} vdd {BP BR} vss {BN BR}} {
+    set riser_x($net) [expr {$bx + 0.8 + 1.2 * $k}]
+    set rows_of($net) $rows
+    incr k
+}
+set bottom [expr {$y - 1.0}]
+
+# Miller capacitor under the hold capacitor, well filter capacitor right of the buffer
+lassign [mim_half $miller_w 1] hx hy
+set miller [mim Cmiller $hold_x [expr {[lindex $hold 1] - 3.0 - $hy}] $miller_w 1]
+lassign [mim_half $cwell_w $cwell_n] hx hy
+lassign $dev(MDRIVE) x1 y1 width
+set cwell [mim Cwell [expr {$x1 + $width / 2 + $gap + 1.0 + $hx}] [expr {-5.0 - $hy}] $cwell_w $cwell_n]
+
+set zero_y [expr {[lindex $miller 3] - 0.3}]
+set well_y [expr {[lindex $cwell 3] - 0.3}]
+set vout_y [expr {[lindex $miller 1] + 0.5}]
+set ends(vhold) $main_y
+set ends(zero) $zero_y
+set ends(well) $well_y
+set ends(vout) $vout_y
+set ends(vdd) 18.0
+set ends(vss) $bottom
+foreach net [array names riser_x] {
+    riser $net $riser_x($net) $rows_of($net) [expr {[info exists ends($net)] ? $ends($net) : {}}]
+}
+hwire m4 $vhold_y [lindex $hold 4 end] $riser_x(vhold) 0.6
+via $riser_x(vhold) $vhold_y 3 4
+hwire m4 $zero_y [lindex $miller 4 0] $riser_x(zero) 0.6
+via $riser_x(zero) $zero_y 3 4
+hwire m4 $well_y $riser_x(well) [lindex $cwell 4 end] 0.6
+via $riser_x(well) $well_y 3 4
+hwire m3 $vout_y [lindex $miller 2] $riser_x(vout) 0.6
+
+# Supplies: vdd along the top, vss along the bottom
+hwire m3 18.0 14.5 [expr {$riser_x(vdd) + 0.5}] 1.0
+hwire m3 $bottom 16.1 [expr {[lindex $cwell 0] + 1.0}] 1.0
+vwire m3 16.6 [track_y SNs vss] $bottom 0.4
+vwire m3 $shield_x [lindex $hold 1] $bottom 1.0
+vwire m3 [expr {[lindex $cwell 0] + 0.5}] [lindex $cwell 1] $bottom 1.0
+lappend span(SNs,vin) -1.0
+tracks
+
+foreach {name layer x y} [list \
+    vin m2 -0.8 [track_y SNs vin] \
+    sample m3 0.6 [track_y SPg sample] \
+    vhold m4 [lindex $hold 4 0] $vhold_y \
+    vout m3 $riser_x(vout) $vout_y \
+    ibias m3 $riser_x(ibias) [track_y BRs ibias] \
+    vbn m3 $riser_x(vbn) [track_y BRg vbn] \
+    vbp m3 $riser_x(vbp) [track_y BPg vbp] \
+    trima m3 $riser_x(trima) [track_y PAs trima] \
+    trimb m3 $riser_x(trimb) [track_y PAs trimb] \
+    vdd m3 20.0 18.0 \
+    vss m3 20.0 $bottom \
+] {
+    port $name $layer $x $y
+}
+
+select top cell
+gds write grest_core.gds
+quit -noprompt
