@@ -18,6 +18,16 @@ def logic_edges(vectors, name, direction):
     return crossings(vectors["time"], vectors[name], 0.5 * vdd, direction)
 
 
+def hold_errors(vectors, falls, hold):
+    """Setpoint (the DAC output as sample falls) and error of vout a hold later, for each fall."""
+    time, errors = vectors["time"], []
+    for fall in falls:
+        setpoint = value_at(time, vectors["v(dac)"], fall)
+        held = value_at(time, vectors["v(vout)"], fall + hold)
+        errors.append((setpoint, held - setpoint))
+    return errors
+
+
 def measure(vectors, hold, period, holds, offset_at, settle_before_strobe=5e-9):
     check_vectors(vectors, NODES)
     time = vectors["time"]
@@ -43,11 +53,7 @@ def measure(vectors, hold, period, holds, offset_at, settle_before_strobe=5e-9):
     falls = falls[falls > finished]
     if len(falls) != holds:
         raise MeasureError(f"expected {holds} sample windows after calibration, found {len(falls)}")
-    errors = []
-    for fall in falls:
-        setpoint = value_at(time, vectors["v(dac)"], fall)
-        held = value_at(time, vectors["v(vout)"], fall + hold)
-        errors.append((setpoint, held - setpoint))
+    errors = hold_errors(vectors, falls, hold)
 
     setpoint, error = min(errors, key=lambda item: abs(item[0] - offset_at))
     if abs(setpoint - offset_at) > 1e-3:

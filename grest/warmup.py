@@ -1,0 +1,123 @@
+"""Held error of a part calibrated at one temperature and held at another."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .held_error import hold_errors, logic_edges
+from .rawfile import RawError, read_raw
+from .waveform import MeasureError, check_vectors, report, value_at
+
+ROOT = Path(__file__).resolve().parent.parent
+CAL_STOP = "16u"
+TRIM_PINS = ["v(d5)", "v(d4)", "v(d3)", "v(d2)", "v(d1)", "v(d0)"]
+
+
+def at_temperature(header, temp):
+    """The signoff header with its one .temp card set to temp."""
+    cards = re.findall(r"(?m)^\.temp\s+\S+\s*$", header)
+    if len(cards) != 1:
+        raise MeasureError(f"the header has {len(cards)} .temp cards, expected one")
+    return re.sub(r"(?m)^\.temp\s+\S+\s*$", f".temp {temp:g}", header)
+
+
+def compose(deck, header, netlist):
+    """A bench deck with the header and the cells after its title, and its includes made absolute."""
+    lines = deck.splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise MeasureError("a bench deck must start with its title line")
+    body = "\n".join(lines[1:])
+    body = re.sub(r"(?m)^\.include\s+(\S+)", lambda match: f".include {(ROOT / 'benches' / match[1]).resolve()}", body)
+    body = body.replace("$ROOT", str(ROOT))
+    return f"{lines[0]}\n{header}.include {netlist}\n{body}\n"
+
+
+def calibration_deck(hold_deck):
+    """The hold bench stopped once calibration is done, writing cal.raw."""
+    deck, runs = re.subn(r"(?m)^tran 10n 72u 0 50n$", f"tran 10n {CAL_STOP} 0 50n", hold_deck)
+    deck, writes = re.subn(r"(?m)^write hold\.raw$", "write cal.raw", deck)
+    if runs != 1 or writes != 1:
+        raise MeasureError("the hold bench no longer has the tran and write cards that the warm-up bench cuts")
+    return deck
+
+
+def forced_deck(deck, code):
+    if not 0 <= code <= 63:
+        raise MeasureError(f"trim code {code} is outside 0 to 63")
+    bits = " ".join(f"bit{place}={code >> place & 1}" for place in range(5, -1, -1))
+    deck, ends = re.subn(r"(?m)^\.end\s*$", f".param {bits}\n.end", deck)
+    if ends != 1:
+        raise MeasureError("the warm-up deck must end with one .end card")
+    return deck
+
+
+def trim_code(vectors):
+    """The code on the trim pins at the end of a calibration run, which must have finished."""
+    check_vectors(vectors, ["time", "v(vdd)", "v(done)", *TRIM_PINS])
+    if len(logic_edges(vectors, "v(done)", +1)) != 1:
+        raise MeasureError("calibration did not finish in the calibration run")
+    end = vectors["time"][-1]
+    half = 0.5 * value_at(vectors["time"], vectors["v(vdd)"], end)
+    bits = [value_at(vectors["time"], vectors[pin], end) > half for pin in TRIM_PINS]
+    return sum(bit << (5 - place) for place, bit in enumerate(bits))
+
+
+def held_error(vectors, hold, holds, presamples=1):
+    """Worst error of the holds that follow the presample windows."""
+    check_vectors(vectors, ["time", "v(vdd)", "v(dac)", "v(vout)", "v(sample)"])
+    falls = logic_edges(vectors, "v(sample)", -1)
+    if len(falls) != presamples + holds:
+        raise MeasureError(f"expected {presamples + holds} sample windows, found {len(falls)}")
+    return max(abs(error) for _, error in hold_errors(vectors, falls[presamples:], hold)) * 1e3
+
+
+def ngspice(folder, name, text):
+    (folder / name).write_text(text)
+    done = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"(?mi)^error", done.stdout + done.stderr):
+        raise MeasureError(f"ngspice failed on {folder / name}, see its .log")
+
+
+def run(folder, header, netlist, cold, hot, hold, holds):
+    hold_deck = (ROOT / "benches" / "hold.sp").read_text()
+    warm_deck = (ROOT / "benches" / "warmup_hold.sp").read_text()
+    figures = {}
+    for calibrated, held, name in ((cold, hot, "cold_hot"), (hot, cold, "hot_cold")):
+        place = folder / name
+        place.mkdir(exist_ok=True)
+        ngspice(place, "cal.sp", compose(calibration_deck(hold_deck), at_temperature(header, calibrated), netlist))
+        code = trim_code(read_raw(place / "cal.raw"))
+        ngspice(place, "hold.sp", compose(forced_deck(warm_deck, code), at_temperature(header, held), netlist))
+        figures[f"code_{name}"] = code
+        figures[f"held_error_{name}_mv"] = held_error(read_raw(place / "warmup_hold.raw"), hold, holds)
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--cold", type=float, default=0.0)
+    parser.add_argument("--hot", type=float, default=85.0)
+    parser.add_argument("--hold-us", type=float, default=10.0)
+    parser.add_argument("--holds", type=int, default=5)
+    args = parser.parse_args(argv)
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve(strict=True)
+    except KeyError as missing:
+        print(f"warmup: {missing} is not set", file=sys.stderr)
+        return 1
+    except OSError as error:
+        print(f"warmup: {error}", file=sys.stderr)
+        return 1
+    return report("warmup", lambda: run(folder, header, netlist, args.cold, args.hot, args.hold_us * 1e-6, args.holds))
+
+
+if __name__ == "__main__":
+    sys.exit(main())
