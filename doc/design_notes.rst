@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each entry is a failure met while the first cut was built, with its cause and the fix that
-went into the design or the benches. Every figure comes from a schematic simulation in ngspice.
+Each entry is a failure met while the cells were built and drawn, with its cause and the fix
+that went into the design or the benches. Every figure comes from a schematic simulation in
+ngspice unless it says that it comes from the extracted core.
 Figures of a single block were taken with short block decks while the cell was designed,
 which are not kept in the project. Figures of the whole cell name their bench in
 signoff/grest.toml, and those called final come from the CI run of `signoff run`.
@@ -118,6 +119,58 @@ Systematic offset from the driver's current density
    With the driver at another current density than the mirror, trimb sat 30 mV away from
    trima, and through the pair's output conductance that gave 2 to 3 mV of offset that moved
    with the input. The driver now runs at the mirror's current density.
+
+Held error moved with the setpoint
+   The first cut's hold bench read -0.33 mV at 0.2 V and -0.94 mV at 0.7 V at tt. A short
+   grest_cell deck with the trim forced to code 33 (the tt landing) takes it apart. It samples
+   a previous value, holds it for 7 us, samples the new setpoint in one 500 ns refresh window
+   and reads vout 0.2, 0.5, 1, 3 and 10 us after sample falls. Three parts show up.
+
+   The setpoint part is what is left with the pair's n-well tied hard to vdd: -0.607, -0.657
+   and -0.748 mV at 0.2, 0.45 and 0.7 V, whatever came before. It is the follower's finite
+   gain and common-mode rejection (the range bench's 0.08 mV) plus the change of the switch
+   pedestal. It is in place 0.2 us after sample falls and stays, and we leave it alone.
+
+   The previous-value part comes from the well filter. A sampled step from 0.2 to 0.7 V kicks
+   the well 12.3 mV up through the pair's gate-to-well capacitance. The 200 kohm, 4 pF filter
+   (0.8 us) has taken back less than half of it when the 500 ns window closes, and the rest
+   reaches the floating vhold through the same capacitance while the well recovers. The error
+   then runs from -0.84 mV at 0.2 us to -1.20 mV at 10 us, 0.45 mV past the stiff-well value,
+   and the reverse step gives +0.41 mV. That is about 0.9 mV for each volt of step, with the
+   sign of the new value less the previous one, and it settles in about 3 us.
+
+   The line part is the move of the line during the hold. A 0.25 V move shifts vout by
+   0.036 mV (0.144 mV/V), and without the schematic's 0.3 fF estimate from vin to vhold the
+   same move gives less than 0.002 mV. All of it was the estimate, and the drawn core has
+   0.15 fF instead.
+
+   The filter's time constant can't shrink, because the rejection at 1 MHz needs its pole, so
+   at a fixed time constant the previous-value part only falls with the ratio of the pair's
+   gate-to-well capacitance to the filter capacitor. The filter is now 7.3 pF (four 30 um MIM
+   units) with 110 kohm, still 0.8 us. The same deck gives -0.25 mV for the step from 0.2 to
+   0.7 V and +0.22 mV for the reverse, with a kick of 6.8 mV, and the psrr bench still reads
+   44.3 dB at 1 MHz and 38.7 dB at 10 MHz at tt. With this filter and the core's wire-load
+   estimates removed, the hold bench at tt (schematic, first-cut DAC) spans -0.33 to
+   -0.66 mV in place of -0.33 to -0.94 mV.
+
+Layout
+------
+
+vin faced vhold inside the switch
+   The first drawing of grest_core extracted 0.34 fF from vin to vhold, over the 0.3 fF that
+   the held-error budget allows. Nearly all of it was the main switch's own source and drain
+   strips, each covered in metal 1 and facing the other across the gate. The strips of Mmain
+   now stay on local interconnect, vin is contacted at the bottom of the source and vhold at
+   the top of the drain, and vhold leaves sideways past a grounded metal 3 line into the hold
+   capacitor's metal 4 bar. The extracted coupling is 0.153 fF.
+
+Snake resistor came out short
+   Magic extracts every turn of the res_high_po snake a fraction of a um short, and by a
+   different amount for different segment lengths. The well-filter resistor drawn in 8 turns
+   extracted as 108.5 um against 110 um, outside the 1% that LVS allows, and in 7 turns its
+   far end landed on a local-interconnect stub below the minimum area. The script lengthens
+   the straight parts by 0.248 um a turn, which holds in 10 and 12 turns, and the resistor is
+   drawn in 10.
 
 Trim DAC
 --------

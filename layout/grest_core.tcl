@@ -190,20 +190,24 @@ proc mim_half {w n} {
     list [expr {($n * ($w + 1.86) + ($n - 1) * 1.2) / 2}] [expr {($n * ($w + 0.4) + ($n - 1) * 1.2) / 2}]
 }
 
-# Capacitor array centred at (x, y): top plates joined by a metal4 bar above, bottom plates by a metal3 bar below
-proc mim {name x y w n} {
+# Capacitor array centred at (x, y): top plates joined by a metal4 bar above, bottom plates by a metal3 bar below,
+# or the other way round when flipped; returns the box, the top plate columns and the centre lines of both bars
+proc mim {name x y w n {flip 0}} {
     place $name cap_mim_m3_1 $x $y w $w l $w nx $n ny $n
     set px [expr {$w + 3.06}]
     lassign [mim_half $w $n] hx hy
+    set s [expr {$flip ? -1 : 1}]
     set tops {}
     for {set k 0} {$k < $n} {incr k} {
         set xt [expr {$x + ($k - ($n - 1) / 2.0) * $px - 0.73}]
-        vwire m4 $xt [expr {$y + $hy - 1.0}] [expr {$y + $hy + 1.8}] 1.0
+        vwire m4 $xt [expr {$y + $s * ($hy - 1.0)}] [expr {$y + $s * ($hy + 1.8)}] 1.0
         lappend tops $xt
     }
-    rect m4 [expr {[lindex $tops 0] - 0.5}] [expr {$y + $hy + 1.2}] [expr {[lindex $tops end] + 0.5}] [expr {$y + $hy + 1.8}]
-    rect m3 [expr {$x - $hx}] [expr {$y - $hy - 1.0}] [expr {$x + $hx}] [expr {$y - $hy}]
-    return [list [expr {$x - $hx}] [expr {$y - $hy - 1.0}] [expr {$x + $hx}] [expr {$y + $hy + 1.8}] $tops]
+    rect m4 [expr {[lindex $tops 0] - 0.5}] [expr {$y + $s * ($hy + 1.2)}] [expr {[lindex $tops end] + 0.5}] [expr {$y + $s * ($hy + 1.8)}]
+    rect m3 [expr {$x - $hx}] [expr {$y - $s * ($hy + 1.0)}] [expr {$x + $hx}] [expr {$y - $s * $hy}]
+    set below [expr {$flip ? 1.8 : 1.0}]
+    list [expr {$x - $hx}] [expr {$y - $hy - $below}] [expr {$x + $hx}] [expr {$y + $hy + 2.8 - $below}] $tops \
+        [expr {$y + $s * ($hy + 1.5)}] [expr {$y - $s * ($hy + 0.5)}]
 }
 
 proc track_y {row net} {
@@ -256,17 +260,15 @@ set y [row SN 0 $y {sample sampleb sampled release released charge gate vdd vss}
 }]
 
 # Boost capacitor above the switch, and the switch risers
-set boost [mim Cboost 6.5 [expr {$boost_w / 2 + 3.2}] $boost_w 1]
-set boost_bar [expr {[lindex $boost 3] - 0.3}]
+set boost [mim Cboost 6.5 [expr {$boost_w / 2 + 1.5}] $boost_w 1]
+set boost_bar [lindex $boost 5]
 foreach {net x} {sample 0.6 sampleb 1.8 sampled 3.0 release 4.2 released 5.4 charge 6.6 pgate 7.8 gate 9.0} {
     riser $net $x {SP SN}
 }
-riser cbot 11.4 {SP SN} [expr {[lindex $boost 1] + 0.5}]
+riser cbot 11.4 {SP SN} [lindex $boost 6]
 riser ctop 13.4 {SP} $boost_bar
 via 13.4 $boost_bar 3 4
 hwire m4 $boost_bar [lindex $boost 4] 13.4 0.6
-riser vdd 15.0 {SP SN} 18.0
-riser vss 16.6 {SN}
 
 # Mmain: source and drain strips stay on local interconnect, contacted at opposite ends,
 # so that vin and vhold face each other over as little metal as possible
@@ -282,18 +284,20 @@ tap SNs vin [expr {$main_cx - $main_half}] [expr {$main_cy - 0.85}]
 set shield_x [expr {$main_x + 3.0}]
 lassign [mim_half $hold_w $hold_n] hx hy
 set hold_x [expr {$shield_x + 2.2 + $hx}]
-set hold_y [expr {$main_y - $hy - 1.5}]
-set hold [mim Chold $hold_x $hold_y $hold_w $hold_n]
-set vhold_y [expr {[lindex $hold 3] - 0.3}]
+# Hold capacitor flipped onto its vhold bar, beside the switch
+set hold [mim Chold $hold_x [expr {$main_y + $hy + 1.5}] $hold_w $hold_n 1]
+set vhold_y [lindex $hold 5]
 hwire m1 $main_y [expr {$main_x - 0.145}] [expr {$main_x + 1.6}] 0.23
 via [expr {$main_x + 1.6}] $main_y 1 4
 hwire m4 $vhold_y [expr {$main_x + 1.6}] [lindex $hold 4 0] 0.6
-vwire m3 $shield_x [expr {$main_y + 6}] [lindex $hold 1] 1.0
-hwire m3 [expr {[lindex $hold 1] + 0.5}] $shield_x [lindex $hold 0] 1.0
+set link_y [expr {[track_y SNs vin] - 1.7}]
+vwire m3 $shield_x [lindex $hold 6] $link_y 1.0
+hwire m3 [lindex $hold 6] $shield_x [lindex $hold 0] 1.0
+set vdd_y [expr {[lindex $hold 6] + 2.0}]
 
 # Buffer: bias and output pfets, the pair with its dummies, nfets and resistors
 set bx [expr {[lindex $hold 2] + $gap + 1.0}]
-set y [row BP $bx -4 {vbp} {vdd vbp tail vout} {
+set y [row BP $bx [expr {$vdd_y - 1.0}] {vbp} {vdd vbp tail vout} {
     {MBP pfet_01v8 {vbp vdd vbp vdd}}
     {MTAIL pfet_01v8 {vbp vdd tail vdd}}
     {MSOURCE1 pfet_01v8 {vbp vdd vout vdd}}
@@ -339,23 +343,22 @@ foreach {net rows} {vout {BP PA PB BN} vhold {PA PB} tail {BP PA PB} vbp {BP BN}
     set rows_of($net) $rows
     incr k
 }
-set bottom [expr {$y - 1.0}]
 
-# Miller capacitor under the hold capacitor, well filter capacitor right of the buffer
-lassign [mim_half $miller_w 1] hx hy
-set miller [mim Cmiller $hold_x [expr {[lindex $hold 1] - 3.0 - $hy}] $miller_w 1]
+# Well filter and Miller capacitors
 lassign [mim_half $cwell_w $cwell_n] hx hy
-lassign $dev(MDRIVE) x1 y1 width
-set cwell [mim Cwell [expr {$x1 + $width / 2 + $gap + 1.0 + $hx}] [expr {-5.0 - $hy}] $cwell_w $cwell_n]
+set cwell [mim Cwell [expr {-1.3 + $hx}] [expr {$link_y - 2.6 - $hy}] $cwell_w $cwell_n]
+lassign [mim_half $miller_w 1] hx hy
+set miller [mim Cmiller [expr {$riser_x(vss) + 2.0 + $hx}] [expr {[track_y BNs vout] - 2.6 - $hy}] $miller_w 1]
 
-set zero_y [expr {[lindex $miller 3] - 0.3}]
-set well_y [expr {[lindex $cwell 3] - 0.3}]
-set vout_y [expr {[lindex $miller 1] + 0.5}]
+set zero_y [lindex $miller 5]
+set well_y [lindex $cwell 5]
+set vout_y [lindex $miller 6]
+set bottom [lindex $cwell 6]
 set ends(vhold) $main_y
 set ends(zero) $zero_y
 set ends(well) $well_y
 set ends(vout) $vout_y
-set ends(vdd) 18.0
+set ends(vdd) $vdd_y
 set ends(vss) $bottom
 foreach net [array names riser_x] {
     riser $net $riser_x($net) $rows_of($net) [expr {[info exists ends($net)] ? $ends($net) : {}}]
@@ -366,14 +369,20 @@ hwire m4 $zero_y [lindex $miller 4 0] $riser_x(zero) 0.6
 via $riser_x(zero) $zero_y 3 4
 hwire m4 $well_y $riser_x(well) [lindex $cwell 4 end] 0.6
 via $riser_x(well) $well_y 3 4
-hwire m3 $vout_y [lindex $miller 2] $riser_x(vout) 0.6
+# vout crosses the other risers on metal4
+set miller_left [expr {[lindex $miller 0] + 0.5}]
+via $miller_left $vout_y 3 4
+hwire m4 $vout_y $riser_x(vout) $miller_left 0.6
+via $riser_x(vout) $vout_y 3 4
 
-# Supplies: vdd along the top, vss along the bottom
-hwire m3 18.0 14.5 [expr {$riser_x(vdd) + 0.5}] 1.0
-hwire m3 $bottom 16.1 [expr {[lindex $cwell 0] + 1.0}] 1.0
-vwire m3 16.6 [track_y SNs vss] $bottom 0.4
-vwire m3 $shield_x [lindex $hold 1] $bottom 1.0
-vwire m3 [expr {[lindex $cwell 0] + 0.5}] [lindex $cwell 1] $bottom 1.0
+# Supplies: vdd along the top, vss below the switch and along the bottom
+set link_x [expr {$bx - 2.5}]
+riser vdd 15.0 {SP SN} $vdd_y
+hwire m3 $vdd_y 14.5 [expr {$riser_x(vdd) + 0.5}] 1.0
+riser vss 16.6 {SN} $link_y
+hwire m3 $link_y 16.1 [expr {$link_x + 0.5}] 1.0
+vwire m3 $link_x $link_y $bottom 1.0
+hwire m3 $bottom [lindex $cwell 0] [expr {$riser_x(vss) + 0.5}] 1.0
 lappend span(SNs,vin) -1.0
 tracks
 
@@ -387,7 +396,7 @@ foreach {name layer x y} [list \
     vbp m3 $riser_x(vbp) [track_y BPg vbp] \
     trima m3 $riser_x(trima) [track_y PAs trima] \
     trimb m3 $riser_x(trimb) [track_y PAs trimb] \
-    vdd m3 20.0 18.0 \
+    vdd m3 20.0 $vdd_y \
     vss m3 20.0 $bottom \
 ] {
     port $name $layer $x $y
