@@ -11,7 +11,7 @@ rline line vhold 1k
 xhold vhold 0 grest_holdcap
 xbuffer vhold out out ibias vbn vbp trima trimb vdd 0 grest_buffer
 cload out 0 0.5p
-xtrim d5 d4 d3 d2 d1 d0 trima trimb vbn vbp vdd 0 grest_trimdac
+xtrim d5 d4 d3 d2 d1 d0 enable trima trimb vbn vbp vdd 0 grest_trimdac
 
 * code 32 through kit buffers
 vlow low 0 0

@@ -1,27 +1,30 @@
-* trim DAC codes 0 to 63 at 0.45 V, with a cold-calibrated part read hot
+* trim DAC codes 0 to 63 through grest_core at 0.45 V, with a cold-calibrated part read hot
+.include ../spice/grest_core.spice
 .include drivers.spice
 .options reltol=1e-6 vntol=1e-9
 
 vsup vdd 0 {vdd}
 ibias vdd ibias 10u
 
-* held input and buffer, wired as in grest_core
+* vhold driven from the bench, switch held open
 vline line 0 0.45
-rline line vhold 1k
-xhold vhold 0 grest_holdcap
-xbuffer vhold out out ibias vbn vbp trima trimb vdd 0 grest_buffer
-cload out 0 0.5p
-xtrim d5 d4 d3 d2 d1 d0 trima trimb vbn vbp vdd 0 grest_trimdac
+rline line vin 1k
+vforce force 0 0.45
+rforce force vhold 1k
+xcore vin vhold vout sample ibias vbn vbp trima trimb vdd 0 grest_core
+cload vout 0 0.5p
+xtrim d5 d4 d3 d2 d1 d0 enable trima trimb vbn vbp vdd 0 grest_trimdac
 
-* code pins through kit buffers
+* code and cal pins through kit buffers, cal on the enable driver as in grest_cell
 vcode5 code5 0 0
 vcode4 code4 0 0
 vcode3 code3 0 0
 vcode2 code2 0 0
 vcode1 code1 0 0
 vcode0 code0 0 0
+vcal calin 0 0
 vlow low 0 0
-xdrivers low low low low code5 code4 code3 code2 code1 code0
+xdrivers low low low calin code5 code4 code3 code2 code1 code0
 + sample strobe swap enable d5 d4 d3 d2 d1 d0 vdd 0 grest_drivers
 
 .control
@@ -29,6 +32,7 @@ xdrivers low low low low code5 code4 code3 code2 code1 code0
 setplot const
 let supply = vector(1)
 let offset = vector(192)
+let shifted = 0
 let level = 0
 let code = 0
 let pass = 0
@@ -58,8 +62,22 @@ while pass lt 3
     let level = supply * (code - 2 * floor(code / 2))
     alter vcode0 dc = $&level
     op
-    let const.offset[64 * pass + code] = v(out) - v(vhold)
+    let const.offset[64 * pass + code] = v(vout) - v(vhold)
     let code = code + 1
+  end
+
+  * quarter-step shift at code 32, run temperature
+  if pass eq 0
+    alter vcode5 dc = $&supply
+    alter vcode4 dc = 0
+    alter vcode3 dc = 0
+    alter vcode2 dc = 0
+    alter vcode1 dc = 0
+    alter vcode0 dc = 0
+    alter vcal dc = $&supply
+    op
+    let const.shifted = v(vout) - v(vhold)
+    alter vcal dc = 0
   end
   let pass = pass + 1
 end
@@ -75,7 +93,8 @@ let offset_mid_mv = 1000 * run[32]
 let range_low_mv = 1000 * (run[32] - run[0])
 let range_high_mv = 1000 * (run[63] - run[32])
 let carry_error_step = 1000 * (run[32] - run[31]) / step_mv - 1
-print step_mv step_min_mv step_max_mv offset_mid_mv range_low_mv range_high_mv carry_error_step
+let cal_shift_step = 1000 * (shifted - run[32]) / step_mv
+print step_mv step_min_mv step_max_mv offset_mid_mv range_low_mv range_high_mv carry_error_step cal_shift_step
 
 * drift of a part calibrated at 0 C and used at 85 C
 let cold = offset[64,127]

@@ -3,7 +3,7 @@
 
 .subckt grest_cell vin vout sample strobe swap enable d5 d4 d3 d2 d1 d0 cmp ibias vdd vss
 xcore vin vhold vout sample ibias vbn vbp trima trimb vdd vss grest_core
-xtrim d5 d4 d3 d2 d1 d0 trima trimb vbn vbp vdd vss grest_trimdac
+xtrim d5 d4 d3 d2 d1 d0 enable trima trimb vbn vbp vdd vss grest_trimdac
 
 * comparator sees vin on inp, so cmp is high while vout is below vin (swap low)
 xcompare vin vout swap strobe enable cmp vbp vdd vss grest_comparator
