@@ -9,7 +9,7 @@ JOBS     ?= $(shell nproc)
 
 .PHONY: all netlists rtl lvs sim-typ corners cal test signoff ci layout layout-png extract model datasheet clean
 
-all: netlists rtl
+all: netlists rtl lvs layout
 
 netlists: $(NETLISTS)
 
@@ -28,7 +28,8 @@ sim-typ: all
 	signoff sim $(CONFIG) hold --corner tt --samples 0
 
 corners: all
-	signoff sim -j $(JOBS) $(CONFIG) hold acquisition droop psrr stability range trim comparator --corner tt,ss_cold,ff_hot
+	signoff sim -j $(JOBS) $(CONFIG) hold acquisition droop psrr stability trim comparator --corner tt,ss_cold,ff_hot
+	signoff sim -j $(JOBS) signoff/grest_leaves.toml range --corner tt,ss_cold,ff_hot
 
 cal: all
 	signoff sim -j $(JOBS) $(CONFIG) hold --corner tt,ss_cold,ff_hot --samples 0 > build/cal.log

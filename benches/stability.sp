@@ -12,7 +12,7 @@ vforce force 0 dc 0.45 ac 1
 rforce force vhold 1k
 xcore vin vhold vout sample ibias vbn vbp trima trimb vdd 0 grest_core
 cload vout 0 0.5p
-xtrim d5 d4 d3 d2 d1 d0 trima trimb vbn vbp vdd 0 grest_trimdac
+xtrim d5 d4 d3 d2 d1 d0 enable trima trimb vbn vbp vdd 0 grest_trimdac
 
 * sample low and code 32 through kit buffers
 vlow low 0 0
@@ -31,7 +31,10 @@ let loop_deg = 180 * cph(loop) / pi
 meas ac unity_gain_hz when loop_db = 0
 meas ac loop_phase find loop_deg at = unity_gain_hz
 meas ac dc_gain_db find loop_db at = 10
-let phase_margin_deg = 180 + loop_phase
+* cph unwraps from 10 Hz, so a loop that gains phase (a right-half-plane pole) would read past
+* 180 deg; the margin is taken into -180 to 180 deg
+let margin_unwrapped = 180 + loop_phase
+let phase_margin_deg = margin_unwrapped - 360 * floor((margin_unwrapped + 180) / 360)
 let unity_gain_mhz = unity_gain_hz / 1e6
 print phase_margin_deg unity_gain_mhz dc_gain_db
 .endc

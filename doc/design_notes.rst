@@ -162,7 +162,8 @@ vin faced vhold inside the switch
    strips, each covered in metal 1 and facing the other across the gate. The strips of Mmain
    now stay on local interconnect, vin is contacted at the bottom of the source and vhold at
    the top of the drain, and vhold leaves sideways past a grounded metal 3 line into the hold
-   capacitor's metal 4 bar. The extracted coupling is 0.153 fF.
+   capacitor's metal 4 bar. The extracted coupling is 0.153 fF, and 0.147 fF once the core was
+   compacted.
 
 Snake resistor came out short
    Magic extracts every turn of the res_high_po snake a fraction of a um short, and by a
@@ -204,3 +205,62 @@ NMOS steering switches at ss_cold
    Vgs after body effect at ss_cold. The bit-5 node rose to 1.41 V, its units went into
    triode, and the step fell to 0.26 mV with a six-step carry error. PMOS lvt switches with
    their n-well on the bit node have the splitter's Vsg and conduct at every corner.
+
+Step rose 10 to 12% from 0 to 85 C
+   The first cut blamed the resistor's temperature coefficient alone, which explains less than
+   half. An operating-point sweep of the trim bench at code 32 and tt splits the step's rise
+   from 0.697 mV at 0 C to 0.767 mV at 85 C (+10.0%) into four factors. The replica current
+   through MRX falls 8.7% while the main pair's 1/gm rises 14.0%, which leaves +4.1% from the
+   drop across RDELTA (25.1 to 26.2 mV, the body's tc1). The copy ratio of MCOPY to MRX rises
+   3.4%, because MCOPY's drain sits on vunit (0.52 to 0.63 V) while MRX's falls (0.47 to
+   0.41 V). The splitter's share into trima rises 2.0%, because its output device drains into
+   trima with 0.26 to 0.19 V across it while the dump devices drain to vss. Together they give
+   +9.8%, and ss_cold and ff_hot split the same way (+10.8% and +9.7%).
+
+   The third design attacks each factor. Cascodes on vbn hold the drains of MRX and MCOPY near
+   0.2 V, so the copy ratio stays within 0.02%. The dump devices of both sides drain into a
+   diode the size of MLOADA, so every splitter device sees trima's drain voltage and the share
+   moves by -0.3%. RDELTA is twelve short W = 0.69 um segments, about half of each a contact
+   head that carries no temperature coefficient in the kit model, so the drop rises 2.2%. The
+   replica pair runs at W/L = 10 against the main pair's 26, so its gm falls a little faster
+   and takes up the rest. The trim bench now gives a step drift of -0.01 to +0.35% and a
+   correction drift of at most 0.124 mV over the three corners (schematic, trim bench).
+
+End codes stepped 15 to 20% above the mean
+   With one side empty, its sum node fell below trima, so that side's splitter ran in triode or
+   even pulled current back out of trima, while the dumps on vss stayed saturated. The dump
+   diode of the previous entry cures this too. The largest local step is now 1.03 times the
+   mean, which is the input pair's own bow over the range.
+
+Replica tail short of headroom at ss_cold
+   With the replica gates at 0.62 V, MRTAIL kept only 0.29 V at 0 C, and the step drifted 1.4%
+   at ss_cold. A wider MLEVEL (W = 12 um) puts the gates at 0.50 V, and the drift at ss_cold
+   falls to 0.3%.
+
+Step follows the poly sheet resistance (open)
+   The step is set by the 10 uA bias input times RDELTA, so it follows the res_high_po corner.
+   The first cut looked nearly flat across corners only because its copy ratio followed vdd
+   (-4.7% at ss_cold, +4.9% at ff_hot) and happened to cancel the resistor (+8% and -11%).
+   With the cascodes in place the step is 7% above tt at ss_cold and 9% below at ff_hot, and
+   it is centred so that ff_hot keeps its 22 mV range. Rows trim_step and trim_local_step stay
+   unmet after three recorded attempts. A bias current referred to the same poly would narrow
+   the spread (a trial with the bias scaled as 1/R gave 0.752 to 0.801 mV), but the bias comes
+   from outside the cell.
+
+Quarter-step shift for calibration
+   Both searches keep a bit while vout is below vin, so each truncates, and the rounded average
+   of two truncations landed a whole step low: the first cut's trimmed offset at 0.45 V was
+   -0.79 mV at tt with code 33 where code 34 gives almost zero, and negative at every corner.
+   Two units in series (MCAL[1:0]) give half a unit's current, which the side-B splitter turns
+   into a quarter step that lowers vout while cal (tied to enable in grest_cell) is high. While
+   cal is low the same current goes to the dump node, so it never starts or stops and needs no
+   settling. The trim bench reads the shift as -0.242 step at every corner (-0.250 to -0.234
+   over six mismatch samples).
+
+Phase margin read past 180 deg
+   The stability bench took the margin as 180 deg plus the unwrapped loop phase at unity gain.
+   With the Miller capacitor on the diode side of the mirror (the planted fault fault_miller)
+   the loop has a right-half-plane pole near 1 to 2 kHz, its phase rises from 0 to +136 deg at
+   crossover, and the bench printed a margin of 316 deg, which passed, for a follower that
+   oscillates rail to rail. The margin is now taken into -180 to 180 deg, which leaves the
+   clean figures as they were and gives -44 deg for the fault.
