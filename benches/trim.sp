@@ -31,7 +31,8 @@ xdrivers low low low calin code5 code4 code3 code2 code1 code0
 * loop vectors live in the constants plot, so every op can reach them
 setplot const
 let supply = vector(1)
-let offset = vector(192)
+let offset = vector(128)
+let passes = 1
 let shifted = 0
 let level = 0
 let code = 0
@@ -39,12 +40,12 @@ let pass = 0
 op
 let const.supply[0] = v(vdd)
 
-* pass 0 at the run temperature, then 0 C and 85 C for the drift
-while pass lt 3
+* pass 0 at the run temperature; the 0 C run adds a pass at 85 C for the drift
+if $temp lt 1
+  let passes = 2
+end
+while pass lt passes
   if pass eq 1
-    option temp=0
-  end
-  if pass eq 2
     option temp=85
   end
   let code = 0
@@ -97,15 +98,17 @@ let cal_shift_step = 1000 * (shifted - run[32]) / step_mv
 print step_mv step_min_mv step_max_mv offset_mid_mv range_low_mv range_high_mv carry_error_step cal_shift_step
 
 * drift of a part calibrated at 0 C and used at 85 C
-let cold = offset[64,127]
-let hot = offset[128,191]
-let cold_correction = cold - cold[32]
-let hot_correction = hot - hot[32]
-let inside = abs(cold_correction) le 0.022
-let drift_mv = 1000 * vecmax(abs(hot_correction - cold_correction) * inside)
-let step_cold_mv = 1000 * (cold[63] - cold[0]) / 63
-let step_hot_mv = 1000 * (hot[63] - hot[0]) / 63
-let step_drift_pct = 100 * (step_hot_mv / step_cold_mv - 1)
-print drift_mv step_cold_mv step_hot_mv step_drift_pct
+if passes eq 2
+  let cold = offset[0,63]
+  let hot = offset[64,127]
+  let cold_correction = cold - cold[32]
+  let hot_correction = hot - hot[32]
+  let inside = abs(cold_correction) le 0.022
+  let drift_mv = 1000 * vecmax(abs(hot_correction - cold_correction) * inside)
+  let step_cold_mv = 1000 * (cold[63] - cold[0]) / 63
+  let step_hot_mv = 1000 * (hot[63] - hot[0]) / 63
+  let step_drift_pct = 100 * (step_hot_mv / step_cold_mv - 1)
+  print drift_mv step_cold_mv step_hot_mv step_drift_pct
+end
 .endc
 .end

@@ -5,8 +5,11 @@ The plan was broken on paper before the first cell was drawn: concrete cases wer
 through it (headroom at the worst corner, leakage, stability, the logic's sequence, noise and
 the CPU time of the longest run), and each fault that could be shown with its failing case
 was fixed in the plan. A second reading of the plan and the specification added the cases
-C1 to C5. The table keeps the result. Rows, benches and figures named here are in
-signoff/grest.toml, and anything not built yet stands in signoff/pending.
+C1 to C5, and a reading of the plan for the drawn core, the model and the logic added R12 to
+R16. The table keeps the result. Rows, benches and figures named here are in
+signoff/grest.toml (the whole cell, with the core extracted from its layout),
+signoff/grest_core.toml (the drawn core alone) and signoff/grest_leaves.toml (device margins
+on the schematics), and anything not built yet stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -63,7 +66,9 @@ signoff/grest.toml, and anything not built yet stands in signoff/pending.
      - serious
      - Faults that fail by a wide margin: the Miller capacitor on the diode side of the
        mirror, and the hold-phase pull-down cascode wired so that the switch stays on.
-     - not built yet (faults in signoff/pending).
+       Each patches the schematic and the Magic script alike.
+     - faults check of signoff/grest.toml: fault_miller fails stability (-44 deg at every
+       corner), fault_switch_on fails function_corners (about 555 mV).
    * - R7
      - In .op the boost capacitor holds no charge, so a stability bench through the switch
        would take its phase margin at an accidental bias.
@@ -108,17 +113,18 @@ signoff/grest.toml, and anything not built yet stands in signoff/pending.
        the range, and a replica unbalanced by a current through res_high_po follows the
        resistor corner, so no sizing keeps every step within 0.71 to 0.75 mV.
      - serious
-     - Open. Suggested: lower the output by a quarter step during both searches, which cuts
-       the worst residual to 0.75 step, and allow local steps up to 1 mV.
-     - trim bench (rows trim_step, trim_local_step) shows the measured steps.
+     - A quarter step lowers the output during both searches (input cal of the trim DAC),
+       which cuts the worst residual to 0.75 step. The steps still follow the poly corner,
+       and trim_step and trim_local_step stay open after three recorded attempts.
+     - trim bench (rows trim_cal_shift, trim_step, trim_local_step), hold bench offset_mv.
    * - C3
      - A few fF between the vin route and vhold in the layout move vhold by about 1 mV when
        the shared line moves for another cell, and no row judges held error, droop or
        rejection on the extracted core.
      - serious
-     - The hold, droop and psrr benches run on the extracted core too, with the
-       specification's limits, in the analog configuration.
-     - not built yet (layout and its rows in signoff/pending).
+     - grest_core is drawn with vhold shielded, and every bench of signoff/grest.toml that
+       holds the core simulates the extracted netlist.
+     - every row of signoff/grest.toml; extracted vin to vhold 0.147 fF.
    * - C4
      - 64 cells that leave a common reset together load the 1 kohm line with 128 pF, so the
        mid-scale sample misses 9 mV, which every search trims in as offset.
@@ -134,3 +140,83 @@ signoff/grest.toml, and anything not built yet stands in signoff/pending.
      - Every trial raises sample again in its first cycle with the new code already set,
        then waits two cycles and strobes. The slot and the total stay the same.
      - grest_ctrl and the hold bench (offset_mv).
+   * - R12
+     - The droop bench reads its start after the line has moved, so a switch stuck on reads
+       as no droop and the stuck-switch fault can't fail the droop row.
+     - serious
+     - The fault's first entry fails function_corners, where the held output follows the
+       line. Its model entry comes with the model.
+     - faults check of signoff/grest.toml (fault_switch_on); the model entry is not built yet.
+   * - R13
+     - With grest_core listed in place of its leaves, the range and trim benches, which
+       instantiate grest_buffer and read device probes, no longer run.
+     - serious
+     - The trim bench instantiates grest_core with vhold driven from the bench and reads net
+       voltages. The device-margin rows move to signoff/grest_leaves.toml, of kind models,
+       which lists the leaves as schematics.
+     - trim rows of signoff/grest.toml, range rows of signoff/grest_leaves.toml.
+   * - R14
+     - The offset row is read after the line drops 0.25 V, and each fF from vin to vhold
+       adds 0.125 mV, which takes the worst case over 1 mV.
+     - serious
+     - The drawn core keeps vin away from vhold (the switch's strips on local interconnect,
+       a grounded metal 3 line between them). The coupling must stay under 0.3 fF.
+     - offset_trimmed and held_error on the extracted core; 0.147 fF extracted.
+   * - R15
+     - The model has no term for the line moving during a hold, nor for the settling after
+       sample falls, which the first cut shows.
+     - serious
+     - The model carries k_line (v_line - v_sampled) and a first-order tail, fitted from a
+       block run on the same netlist. The tail's cause is in doc/design_notes.rst (held error
+       moved with the setpoint).
+     - model_agreement; the model is not built yet.
+   * - R16
+     - The silicon held-error stack leaves out layout coupling and the drift of a part
+       calibrated cold and used hot, and no row sees the latter.
+     - serious
+     - Coupling capped at 0.3 fF, drift taken into the budget below, and two rows hold the
+       whole cell to 2 mV after calibrating at 0 C and holding at 85 C, and the reverse.
+     - warmup bench (rows warmup_cold_hot, warmup_hot_cold), trim_drift; the model's drift
+       figure is not built yet.
+
+Review of the first cut
+-----------------------
+
+The first cut's waveforms were read at each corner, and four repairs came out of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Both searches truncate, so their rounded average lands a whole step low: -0.79 mV at
+       tt with code 33 where code 34 gives almost zero, negative at every corner.
+     - serious
+     - The quarter-step shift while enable is high (trim DAC input cal).
+     - trim bench (row trim_cal_shift), hold bench offset_mv at every corner and sample.
+   * - F2
+     - The held error moved with the setpoint by 0.6 mV at tt, more than the follower span.
+     - moderate
+     - Split into a setpoint part (0.14 mV), a previous-value part from the buffer's well
+       filter (0.9 mV/V of step, now 0.47 mV/V with a 7.3 pF filter at the same 0.8 us) and
+       the line's coupling (all of it the 0.3 fF estimate, now 0.147 fF extracted). Written
+       down in doc/design_notes.rst.
+     - hold bench on the extracted core (per-setpoint errors), psrr bench.
+   * - F3
+     - The schematics were written by a script from tables, and the trim DAC came out as 536
+       symbols, so no designer could edit them.
+     - moderate
+     - The .sch files are the sources, the switch and buffer drawn as circuits, the DAC's
+       units as instance arrays. The netlists were shown unchanged device for device.
+     - make netlists, LVS of grest_core.
+   * - F4
+     - The trim step rose 10 to 12% from 0 to 85 C, more than the resistor's 4% accounts for.
+     - serious
+     - Split into the drop, the copy ratio and the splitter share, each fixed at its cause
+       (third recorded attempt). The step's process spread remains.
+     - trim bench (rows trim_drift, trim_step_drift, trim_step, trim_local_step).
