@@ -220,3 +220,63 @@ The first cut's waveforms were read at each corner, and four repairs came out of
      - Split into the drop, the copy ratio and the splitter share, each fixed at its cause
        (third recorded attempt). The step's process spread remains.
      - trim bench (rows trim_drift, trim_step_drift, trim_step, trim_local_step).
+
+Held-error budget
+-----------------
+
+The budget adds worst cases. Figures are from the CI run of `signoff run signoff/grest.toml`
+on the extracted core, with the trim DAC and comparator as schematics, unless a line says
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 15 35
+
+   * - Term
+     - mV
+     - Source
+   * - Trim residual, 0.75 step with the quarter-step shift at the largest local step
+       (0.872 mV)
+     - 0.65
+     - trim bench, ss_cold at 85 C
+   * - DAC step error at the landing code, 0.142 step at the carry
+     - 0.12
+     - trim bench, tt at 0 C, sample 3
+   * - Error change from mid-scale to either end: setpoint part 0.09, previous-value part
+       0.24 for a 0.5 V step
+     - 0.33
+     - held-error anatomy deck (doc/design_notes.rst)
+   * - Line coupling, 0.147 fF for a 0.5 V move
+     - 0.04
+     - extraction of grest_core
+   * - Comparator residual after the preamplifier
+     - 0.10
+     - plan figure, comparator_kick row at most 0.008
+   * - Droop in the bench's 10 us hold
+     - 0.02
+     - droop bench
+   * - Simulation total
+     - 1.26
+     - hold bench worst 0.72 (function_corners) and 0.68 (held_error, 18 samples)
+   * - Comparator noise (0.098 mV rms at ff_hot, halved in power by the two searches) and
+       frozen kT/C (64 uV rms), at four sigma
+     - 0.38
+     - comparator bench .noise estimate, kT/C on 1.77 pF
+   * - Droop over a 64 us array round at 85 C (0.165 mV per 100 us)
+     - 0.11
+     - droop bench, ss_cold
+   * - Drift of a part calibrated at 0 C and used at 85 C, the correction of any code within
+       22 mV
+     - 0.15
+     - trim bench (trim_drift), ss_cold
+   * - Silicon total
+     - 1.90
+     -
+
+The warm-up rows measure the drift term together with every simulated term on the whole
+cell: the worst held error after calibrating at 0 C and holding at 85 C is 1.10 mV, and after
+calibrating at 85 C and holding at 0 C 0.96 mV (warmup bench, tt, six samples). Adding the
+two noise terms and the array round to the first gives 1.59 mV on silicon. The buffer's own
+offset moves with temperature too, which the trim bench does not see and the warm-up bench
+does, so the measured rows are the better estimate and the budget line is the bound on the
+DAC alone.

@@ -26,46 +26,74 @@ a 0.2 to 0.7 V setpoint.
 
 ## Results
 
-Every figure below comes from simulation of the schematics in ngspice (no layout is drawn
-yet), in one `signoff run signoff/grest.toml` (the CI run of `make ci`). Corners are tt
-(1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C).
+The figures below come from ngspice in two runs of the same configuration,
+signoff/grest.toml. The extracted columns are the CI run of `signoff run`, where grest_core
+(switch, hold capacitor and buffer) is simulated as extracted from its layout and the trim DAC
+and comparator as schematics. The schematic columns are `signoff sim --schematic` of the same
+benches on the same commit. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C)
+and ff_hot (1.98 V, 85 C, low R and C). A mismatch sample draws other values in the flat
+extracted netlist than in the schematic, so the sample figures of the two columns are two
+sets of draws.
 
-| Figure | Limit | tt | ss_cold | ff_hot | Bench |
-| --- | --- | --- | --- | --- | --- |
-| Held error, 0.2 to 0.7 V, after calibration | 2 mV | 0.94 | 0.58 | 1.00 | hold |
-| Held error, worst of 6 mismatch seeds a corner | 2 mV | 0.91 (worst of all 18) | | | hold |
-| Offset at 0.45 V after trim, worst of 6 seeds a corner | 1 mV | 0.69 (worst of all 18) | | | hold |
-| Offset at 0.45 V before trim (reported) | none | 1.43 | 1.07 | 2.26 | hold |
-| Calibration | 64 cycles | 55 | 55 | 55 | hold |
-| Acquisition, 0.5 V step to 1 mV, 0.5 pF (worst of 0 and 85 C) | 500 ns | 158 | 185 | 132 | acquisition |
-| Droop over 100 us at 85 C | 1 mV (stretch 0.2) | 0.18 | 0.22 | 0.15 | droop |
-| Rejection of 20 mV at 1 MHz on vdd | 30 dB | 44.5 | 47.4 | 42.0 | psrr |
-| Rejection at 10 MHz (stretch) | 30 dB | 38.7 | 38.2 | 37.7 | psrr |
-| Buffer phase margin, 0.5 pF | 60 deg | 81.0 | 83.8 | 77.2 | stability |
-| Supply current, refresh every 10 us | 100 uA | 78.3 | | | current |
-| Comparator noise, .noise estimate | 0.1 mV rms | 0.069 | 0.056 | 0.098 | comparator |
-| Comparator kick left at the decision | 100 uV | 2.3 | 8.8 | 1.7 | comparator |
-| Longest time of any device above 1.98 V | 10 ns | | | 0.6 | stress |
-| Mean trim step (worst of 0 and 85 C) | 0.71 to 0.75 mV | 0.69 to 0.80 over all corners | | | trim |
-| Trim step change from 0 to 85 C | 1% | 10.3 to 12.1 over all corners | | | trim |
+| Figure | Limit | tt sch | tt ext | ss_cold sch | ss_cold ext | ff_hot sch | ff_hot ext | Bench |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| Held error, 0.2 to 0.7 V, after calibration | 2 mV | 0.62 | 0.35 | 0.24 | 0.72 | 0.12 | 0.64 | hold |
+| Held error, worst of 6 mismatch samples | 2 mV | 0.57 | 0.65 | 0.67 | 0.59 | 0.53 | 0.68 | hold |
+| Offset at 0.45 V after trim, worst of 6 samples | 1 mV | 0.29 | 0.48 | 0.48 | 0.26 | 0.41 | 0.39 | hold |
+| Offset at 0.45 V before trim, worst of 6 samples (reported) | none | 8.19 | 4.92 | 8.11 | 4.70 | 8.74 | 5.60 | hold |
+| Calibration | 64 cycles | 55 | 55 | 55 | 55 | 55 | 55 | hold |
+| Acquisition, 0.5 V step to 1 mV, 0.5 pF (worst of 0 and 85 C) | 500 ns | 158 | 166 | 185 | 194 | 132 | 140 | acquisition |
+| Droop over 100 us at 85 C | 1 mV (stretch 0.2) | 0.135 | 0.144 | 0.151 | 0.165 | 0.127 | 0.131 | droop |
+| Rejection of 20 mV at 1 MHz on vdd | 30 dB | 44.4 | 44.6 | 47.4 | 47.6 | 41.8 | 42.1 | psrr |
+| Rejection at 10 MHz (stretch) | 30 dB | 38.7 | 34.2 | 37.2 | 33.6 | 37.8 | 33.2 | psrr |
+| Buffer phase margin, 0.5 pF | 60 deg | 81.1 | 80.6 | 83.9 | 83.4 | 77.5 | 77.0 | stability |
+| Supply current, refresh every 10 us | 100 uA | 79.2 | 79.1 | | | | | current |
 
-The trim rows are not met yet and stand in signoff/pending with their reasons, together with
-the parts that are not built yet (the real-number model, the logic bench and flow, the layout
-and the planted faults). One hold deck takes about 80 s at tt on one thread, and the whole CI
-run about 10 minutes on 8 cores.
+The project's own rows, from the same CI run (extracted core):
+
+| Figure | Limit | Result | Bench |
+| --- | --- | --- | --- |
+| Held error at 85 C after calibrating at 0 C, tt, 6 samples | 2 mV | 0.57 to 1.10 | warmup |
+| Held error at 0 C after calibrating at 85 C, tt, 6 samples | 2 mV | 0.42 to 0.96 | warmup |
+| Mean trim step, every corner at 0 and 85 C | 0.71 to 0.75 mV | 0.713 to 0.847 (missed) | trim |
+| Largest step between neighbouring codes | 0.75 mV | 0.731 to 0.872 (missed) | trim |
+| Trim range below and above code 32 | 22 mV | 22.0 to 27.2 | trim |
+| Error of the step from code 31 to 32, tt, 6 samples | 0.15 step | -0.142 to 0.049 | trim |
+| Quarter-step shift while cal is high | -0.3 to -0.2 step | -0.243 to -0.241 | trim |
+| Change of any correction within 22 mV from 0 to 85 C | 0.25 mV | 0.053 to 0.150 | trim |
+| Change of the mean step from 0 to 85 C | 1% | 0.08 to 0.42 | trim |
+| Comparator noise, .noise estimate | 0.1 mV rms | 0.057 to 0.098 | comparator |
+| Comparator kick left at the decision | 100 uV | 1.6 to 7.8 | comparator |
+| Longest time of any device above 1.98 V, ff_hot | 10 ns | 2.16 | stress |
+
+The drawn core (signoff/grest_core.toml) has no DRC error, matches its schematic in LVS,
+covers 13,792 um2 (115 by 120 um) and acquires a 0.5 V step in 133 to 194 ns on its own.
+Its extracted coupling from vin to vhold is 0.147 fF. The device margins of the buffer
+(signoff/grest_leaves.toml, schematics) are at least 96 mV, and the follower error changes by
+at most 0.071 mV over the range.
+
+Two trim rows are not met after three recorded attempts, because the step follows the poly
+resistor's corner, and they stand in signoff/pending with their figures, together with the
+parts that are not built yet (the real-number model, the logic bench and flow, the logic
+fault, the datasheet and the array's reset rule). One hold deck on the extracted core takes
+74 s at tt on one thread, and the whole CI run about 25 minutes on 8 cores.
 
 ## Getting started
 
-    make sim-typ     # hold bench at tt: power-up, calibration, five setpoints held 10 us
-    make test        # measurement unit tests
+    make sim-typ          # hold bench at tt: power-up, calibration, five setpoints held 10 us
+    make corners          # every bench at the three corners, with mismatch samples
+    make layout extract   # grest_core drawn by Magic, then extracted
+    make cal              # calibration at the three corners
+    make test             # measurement unit tests
 
 `make ci` is the test command: it builds the netlists and the logic, runs the unit tests and
 then `signoff run` on each configuration in signoff/. `.ci/run` installs what CI needs and
 calls it.
 
-The project needs these tools on the PATH: xschem, ngspice (with XSPICE and the Icarus
-shim for d_cosim), Icarus Verilog, Python 3 with numpy and pytest, and `signoff`, the
-sign-off command, which judges every row of signoff/grest.toml. Only a run whose last line
+The project needs these tools on the PATH: xschem, Magic with the SKY130 technology, ngspice
+(with XSPICE and the Icarus shim for d_cosim), Icarus Verilog, Python 3 with numpy and
+pytest, and `signoff`, the sign-off command, which judges every row of the configurations in
+signoff/. `make layout-png` also needs KLayout's Python module. Only a run whose last line
 is `SIGNOFF PASS` is signed off. Until every part is built the run ends `SIGNOFF OPEN`, and
 signoff/pending lists what is open and why.
 
@@ -77,13 +105,18 @@ signoff/pending lists what is open and why.
 | grest_holdcap | xschem/grest_holdcap.sch | top vss |
 | grest_buffer | xschem/grest_buffer.sch | inp inn out ibias vbn vbp trima trimb vdd vss |
 | grest_comparator | xschem/grest_comparator.sch | inp inn swap strobe enable out vbp vdd vss |
-| grest_trimdac | xschem/grest_trimdac.sch | d5 d4 d3 d2 d1 d0 trima trimb vbn vbp vdd vss |
-| grest_core | spice/grest_core.spice | vin vhold vout sample ibias vbn vbp trima trimb vdd vss |
+| grest_trimdac | xschem/grest_trimdac.sch | d5 d4 d3 d2 d1 d0 cal trima trimb vbn vbp vdd vss |
+| grest_core | spice/grest_core.spice, layout/grest_core.tcl | vin vhold vout sample ibias vbn vbp trima trimb vdd vss |
 | grest_cell | spice/grest_cell.spice | vin vout sample strobe swap enable d5 d4 d3 d2 d1 d0 cmp ibias vdd vss |
 | grest_ctrl | rtl/grest_ctrl.sv | clk rst_n refresh cmp, sample strobe swap enable trim[5:0] cal_done |
 
 The leaf schematics are the sources and are edited in xschem. `make netlists` writes their
-SPICE netlists into build/xschem/. ibias takes 10 uA from the supply. Every logic pin is driven
+SPICE netlists into build/xschem/, and `make lvs` joins the core's three leaves with
+spice/grest_core.spice into its LVS netlist. layout/grest_core.tcl draws the core in Magic
+with the kit's device generators (`make layout` writes build/layout/grest_core.gds), with
+the input pair as a 2x2 common centroid with dummies in its own n-well, the mirror load
+interdigitated and vhold kept away from vin and the clocked nets. Every bench of
+signoff/grest.toml that contains the core simulates its extracted netlist. ibias takes 10 uA from the supply. Every logic pin is driven
 from a sky130_fd_sc_hd__buf_2 in the benches.
 
 ## Calibration
@@ -94,7 +127,9 @@ to 0, four cycles a bit: the trial code is set and the line is sampled again in 
 cycle, the buffer settles for two cycles and the comparator strobes in the fourth. A bit is
 kept while vout is still below vin. The second search runs with the comparator inputs
 swapped, so its offset cancels, and the final code is (A + B + 1) >> 1. cal_done rises 55
-cycles after reset. Each later refresh request opens a five-cycle sample window, and a
+cycles after reset. While enable is high the trim DAC lowers vout by a quarter step (its
+input cal), so each search truncates a quarter step higher and the rounded average lands
+within 0.75 step of the ideal code rather than a whole step low. Each later refresh request opens a five-cycle sample window, and a
 request made during calibration waits until it ends.
 
 Each cell must leave reset on its own. Cells that leave a common reset together load the
@@ -106,4 +141,6 @@ one cell's reset at a time and keep the line at mid-scale until that cell's cal_
 
 - doc/design_review.rst: the review of the plan, each finding with its fix and the run that
   covers it.
-- doc/design_notes.rst: the design failures met while the cells were built, with cause and fix.
+- doc/design_notes.rst: the design failures met while the cells were built and drawn, with
+  cause and fix.
+- doc/grest_core_layout.png: the drawn core (`make layout-png`).
