@@ -78,6 +78,17 @@ Tick cost
    4.3 minutes a run. The bench now runs the clock for calibration and around each refresh
    only, on one 100 ns grid, with ticks limited to those windows (pulse sources with a count).
 
+Hold deck over its 90 s budget
+   On the extracted core with the third trim DAC, one hold deck at tt takes 102 to 104 s on
+   one thread under signoff, against 74 s on the extracted core with the first-cut DAC and a
+   budget of 90 s. The time points did not grow (12,200 in both), so the cost is per point:
+   the DAC now has twenty separate reference units, a twelve-segment drop resistor and two
+   cascodes, and the extracted core adds 162 capacitors. Calibration holds 62% of the points
+   and the idle stretches about 5%. Starting the clock 0.3 us later and stopping each refresh
+   clock two cycles earlier took 4% of the points away with no measurable gain in time, so
+   the bench was left as it was. The deck stays over budget, and CI still fits in 30 minutes
+   on 8 cores.
+
 Trapezoidal ringing in the stress bench
    The trapezoidal method rang on fast logic edges and showed logic nodes at 2.2 V, which read
    as overstress. The stress bench uses Gear integration.
@@ -255,7 +266,13 @@ Quarter-step shift for calibration
    into a quarter step that lowers vout while cal (tied to enable in grest_cell) is high. While
    cal is low the same current goes to the dump node, so it never starts or stops and needs no
    settling. The trim bench reads the shift as -0.242 step at every corner (-0.250 to -0.234
-   over six mismatch samples).
+   over six mismatch samples). Over the 18 mismatch samples of the hold bench (six a corner)
+   the trimmed offset at 0.45 V was -0.691 to +0.030 mV with a mean of -0.384 mV before the
+   shift (first cut, schematic). With the shift it is -0.477 to +0.445 mV with a mean of
+   -0.123 mV on the schematic, and -0.482 to +0.263 mV with a mean of -0.072 mV on the
+   extracted core. Without mismatch it went from -0.792, -0.458 and -0.853 mV at tt, ss_cold
+   and ff_hot to -0.522, -0.162 and -0.039 mV (schematic) and -0.126, -0.535 and -0.380 mV
+   (extracted).
 
 Phase margin read past 180 deg
    The stability bench took the margin as 180 deg plus the unwrapped loop phase at unity gain.
