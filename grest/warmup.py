@@ -26,14 +26,42 @@ def at_temperature(header, temp):
     return re.sub(r"(?m)^\.temp\s+\S+\s*$", f".temp {temp:g}", header)
 
 
-def compose(deck, header, netlist):
-    """A bench deck with the header and the cells after its title, and its includes made absolute."""
+def subcircuits(text):
+    return {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", text)}
+
+
+def inline(text, folder, supplied):
+    """Text with its includes written out, less the subcircuits that the netlist supplies."""
+    out, skipping = [], None
+    for line in text.splitlines():
+        include = re.match(r"(?i)^\.include\s+(\S+)", line)
+        subckt = re.match(r"(?i)^\.subckt\s+(\S+)", line)
+        if skipping:
+            skipping = None if re.match(rf"(?i)^\.ends\b(\s+{re.escape(skipping)}\b)?", line) else skipping
+        elif subckt and subckt[1].lower() in supplied:
+            skipping = subckt[1]
+        elif include:
+            path = (folder / include[1]).resolve()
+            out.append(inline(path.read_text(), path.parent, supplied))
+        else:
+            out.append(line)
+    return "\n".join(out)
+
+
+def compose(deck, header, netlist, folder):
+    """A bench deck with the header and the cells after its title and its includes written out.
+
+    ngspice lowercases the co-simulation path in a .model card, so each $ROOT file it names is
+    linked into the run folder and named there."""
     lines = deck.splitlines()
     if not lines or not lines[0].startswith("*"):
         raise MeasureError("a bench deck must start with its title line")
-    body = "\n".join(lines[1:])
-    body = re.sub(r"(?m)^\.include\s+(\S+)", lambda match: f".include {(ROOT / 'benches' / match[1]).resolve()}", body)
-    body = body.replace("$ROOT", str(ROOT))
+    body = inline("\n".join(lines[1:]), ROOT / "benches", subcircuits(Path(netlist).read_text()))
+    for target in sorted(set(re.findall(r"\$ROOT/([^\s\"']+)", body))):
+        link = Path(folder) / Path(target).name
+        link.unlink(missing_ok=True)
+        link.symlink_to(ROOT / target)
+        body = body.replace(f"$ROOT/{target}", f"./{link.name}")
     return f"{lines[0]}\n{header}.include {netlist}\n{body}\n"
 
 
@@ -91,9 +119,9 @@ def run(folder, header, netlist, cold, hot, hold, holds):
     for calibrated, held, name in ((cold, hot, "cold_hot"), (hot, cold, "hot_cold")):
         place = folder / name
         place.mkdir(exist_ok=True)
-        ngspice(place, "cal.sp", compose(calibration_deck(hold_deck), at_temperature(header, calibrated), netlist))
+        ngspice(place, "cal.sp", compose(calibration_deck(hold_deck), at_temperature(header, calibrated), netlist, place))
         code = trim_code(read_raw(place / "cal.raw"))
-        ngspice(place, "hold.sp", compose(forced_deck(warm_deck, code), at_temperature(header, held), netlist))
+        ngspice(place, "hold.sp", compose(forced_deck(warm_deck, code), at_temperature(header, held), netlist, place))
         figures[f"code_{name}"] = code
         figures[f"held_error_{name}_mv"] = held_error(read_raw(place / "warmup_hold.raw"), hold, holds)
     return figures

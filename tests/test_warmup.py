@@ -43,11 +43,30 @@ def test_forced_code_out_of_range_fails(code):
 
 
 def test_compose_puts_header_after_title(tmp_path):
-    text = warmup.compose("* bench\n.include drivers.spice\nx1 a b cell\n.end\n", HEADER, tmp_path / "cells.spice")
-    lines = text.splitlines()
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt grest_core a b\n.ends grest_core\n")
+    deck = "* bench\n.include ../spice/grest_cell.spice\n.include drivers.spice\nx1 a b cell\n.end\n"
+    lines = warmup.compose(deck, HEADER, netlist, tmp_path).splitlines()
     assert lines[0] == "* bench" and lines[1] == ".option seed=1"
-    assert f".include {tmp_path / 'cells.spice'}" in lines
-    assert str(warmup.ROOT / "benches" / "drivers.spice") in text
+    assert f".include {netlist}" in lines
+    assert ".subckt grest_cell vin vout sample strobe swap enable d5 d4 d3 d2 d1 d0 cmp ibias vdd vss" in lines
+    assert any(line.startswith(".subckt grest_drivers") for line in lines)
+    assert not any(line.lower().startswith((".include ../", ".subckt grest_core")) for line in lines)
+
+
+def test_compose_links_root_files(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("")
+    text = warmup.compose('* bench\n.model ctrl d_cosim sim_args=["$ROOT/README.md"]\n.end\n', HEADER, netlist, tmp_path)
+    assert 'sim_args=["./README.md"]' in text
+    assert (tmp_path / "README.md").resolve() == warmup.ROOT / "README.md"
+
+
+def test_compose_missing_include_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("")
+    with pytest.raises(OSError):
+        warmup.compose("* bench\n.include absent.spice\n.end\n", HEADER, netlist, tmp_path)
 
 
 def calibration(code, finished=True):
