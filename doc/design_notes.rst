@@ -89,6 +89,14 @@ Hold deck over its 90 s budget
    the bench was left as it was. The deck stays over budget, and CI still fits in 30 minutes
    on 8 cores.
 
+Warm-up bench lost its logic in another folder
+   The warm-up bench writes its own decks from the hold bench, and named the logic's
+   co-simulation file by its absolute path. ngspice lowercases that path in the .model card,
+   so in a clone whose path had capitals the calibration deck ran without logic and the bench
+   stopped with "calibration did not finish". The file is now linked into the run folder and
+   named there, as signoff does for plain decks. The bench also writes the deck's includes
+   out and drops its own copy of grest_core, which the extracted netlist supplies.
+
 Trapezoidal ringing in the stress bench
    The trapezoidal method rang on fast logic edges and showed logic nodes at 2.2 V, which read
    as overstress. The stress bench uses Gear integration.

@@ -77,7 +77,7 @@ resistor's corner, and they stand in signoff/pending with their figures, togethe
 parts that are not built yet (the real-number model, the logic bench and flow, the logic
 fault, the datasheet and the array's reset rule). One hold deck on the extracted core takes
 104 s at tt on one thread, over its 90 s budget (doc/design_notes.rst), and the whole CI run
-takes about 22 minutes on 8 cores.
+took 20 minutes on 8 cores.
 
 ## Getting started
 
