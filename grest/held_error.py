@@ -18,6 +18,14 @@ def logic_edges(vectors, name, direction):
     return crossings(vectors["time"], vectors[name], 0.5 * vdd, direction)
 
 
+def trim_code_at(vectors, moment):
+    """The code on the trim pins d5 to d0 at a moment, each read against half of vdd."""
+    time = vectors["time"]
+    half = 0.5 * value_at(time, vectors["v(vdd)"], moment)
+    bits = [value_at(time, vectors[pin], moment) > half for pin in TRIM_PINS]
+    return sum(bit << (5 - place) for place, bit in enumerate(bits))
+
+
 def hold_errors(vectors, falls, hold):
     """Setpoint (the DAC output as sample falls) and error of vout a hold later, for each fall."""
     time, errors = vectors["time"], []
@@ -62,10 +70,7 @@ def measure(vectors, hold, period, holds, offset_at, settle_before_strobe=5e-9):
     figures["held_error_mv"] = max(abs(error) for _, error in errors) * 1e3
 
     if all(pin in vectors for pin in TRIM_PINS):
-        moment = falls[0]
-        vdd = value_at(time, vectors["v(vdd)"], moment)
-        bits = [value_at(time, vectors[pin], moment) > 0.5 * vdd for pin in TRIM_PINS]
-        figures["trim_code"] = sum(bit << (5 - place) for place, bit in enumerate(bits))
+        figures["trim_code"] = trim_code_at(vectors, falls[0])
     for setpoint, error in errors:
         figures[f"error_{round(setpoint * 1000):03d}mv_mv"] = error * 1e3
     return figures

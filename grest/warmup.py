@@ -7,15 +7,12 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
-from .held_error import hold_errors, logic_edges
-from .rawfile import RawError, read_raw
-from .waveform import MeasureError, check_vectors, report, value_at
+from .held_error import TRIM_PINS, hold_errors, logic_edges, trim_code_at
+from .rawfile import read_raw
+from .waveform import MeasureError, check_vectors, report
 
 ROOT = Path(__file__).resolve().parent.parent
 CAL_STOP = "16u"
-TRIM_PINS = ["v(d5)", "v(d4)", "v(d3)", "v(d2)", "v(d1)", "v(d0)"]
 
 
 def at_temperature(header, temp):
@@ -89,10 +86,7 @@ def trim_code(vectors):
     check_vectors(vectors, ["time", "v(vdd)", "v(done)", *TRIM_PINS])
     if len(logic_edges(vectors, "v(done)", +1)) != 1:
         raise MeasureError("calibration did not finish in the calibration run")
-    end = vectors["time"][-1]
-    half = 0.5 * value_at(vectors["time"], vectors["v(vdd)"], end)
-    bits = [value_at(vectors["time"], vectors[pin], end) > half for pin in TRIM_PINS]
-    return sum(bit << (5 - place) for place, bit in enumerate(bits))
+    return trim_code_at(vectors, vectors["time"][-1])
 
 
 def held_error(vectors, hold, holds, presamples=1):

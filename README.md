@@ -67,7 +67,7 @@ The project's own rows, from the same CI run (extracted core):
 | Longest time of any device above 1.98 V, ff_hot | 10 ns | 2.16 | stress |
 
 The drawn core (signoff/grest_core.toml) has no DRC error, matches its schematic in LVS,
-covers 13,792 um2 (115 by 120 um) and acquires a 0.5 V step in 133 to 194 ns on its own.
+covers 13,792 um2 (115 by 120 um) and acquires a 0.5 V step in 133 to 193 ns on its own.
 Its extracted coupling from vin to vhold is 0.147 fF. The device margins of the buffer
 (signoff/grest_leaves.toml, schematics) are at least 96 mV, and the follower error changes by
 at most 0.071 mV over the range.
