@@ -7,7 +7,7 @@ COSIM    := build/rtl/grest_ctrl_cosim.vvp
 CONFIG   := signoff/grest.toml
 JOBS     ?= $(shell nproc)
 
-.PHONY: all netlists rtl lvs sim-typ corners cal test signoff ci layout layout-png extract model datasheet clean
+.PHONY: all netlists rtl lvs sim-typ corners cal test signoff ci layout layout-png extract model datasheet crossed clean
 
 all: netlists rtl lvs layout
 
@@ -88,8 +88,27 @@ layout-png: doc/grest_core_layout.png
 doc/grest_core_layout.png: build/layout/grest_core.gds
 	$(PYTHON_EXE) -c "$$LAYOUT_PNG" $< $@
 
-model datasheet:
-	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+# Real-number model: block runs at tt, the model in Icarus, agreement with the hold deck
+model: all
+	signoff sim $(CONFIG) model --corner tt
+
+# Datasheet from the last sign-off run of grest.toml and a schematic run of the same benches
+RUN           ?= build/signoff/grest
+SCHEMATIC_RUN ?= build/schematic
+
+datasheet: $(RUN)/spec/values.csv $(SCHEMATIC_RUN)/spec/values.csv
+	python3 -m grest.datasheet --run $(RUN) --schematic-run $(SCHEMATIC_RUN)
+
+$(RUN)/spec/values.csv:
+	@echo "make datasheet: no sign-off run in $(RUN); run make signoff first"; exit 1
+
+$(SCHEMATIC_RUN)/spec/values.csv: all
+	signoff sim -j $(JOBS) --schematic --out $(SCHEMATIC_RUN) $(CONFIG) hold acquisition droop psrr stability current
+
+# Crossed corners of supply, temperature and process, outside CI; misses stand in signoff/pending
+crossed: all
+	signoff run -j $(JOBS) signoff/crossed/grest_crossed_leaves.toml
+	signoff run -j $(JOBS) signoff/crossed/grest_crossed.toml
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-comparator in grest_cell: decisions in both swap states, delay, kickback and noise
+* GREST comparator bench: comparator in grest_cell: decisions in both swap states, delay, kickback and noise
 .include ../spice/grest_cell.spice
 .include drivers.spice
 .options sparse

@@ -53,10 +53,12 @@ module grest_ctrl (
             request      <= 1'b0;
         end else begin
             refresh_last <= refresh;
-            if (state == REFRESH)
-                request <= 1'b0;
-            else if (refresh && !refresh_last)
+
+            // cleared as its window opens, so a request during a window gets the next one
+            if (refresh && !refresh_last)
                 request <= 1'b1;
+            else if (state == IDLE)
+                request <= 1'b0;
         end
     end
 

@@ -1,0 +1,253 @@
+"""Datasheet tables and plots from a signoff run of grest.toml and a schematic run of its benches."""
+
+import argparse
+import csv
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import held_error
+from .rawfile import read_raw
+from .waveform import MeasureError
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+
+# rows of the results table: (row, figure label, unit, model figure or None)
+RESULTS = [
+    ("function_corners", "Held error after trim, no mismatch", "mV", "model_worst_mv"),
+    ("held_error", "Held error after trim, worst of 6 mismatch samples", "mV", None),
+    ("offset_trimmed", "Offset at 0.45 V after trim, worst of 6 samples", "mV", None),
+    ("offset_before_trim", "Offset at 0.45 V before trim, worst of 6 samples", "mV", None),
+    ("calibration_cycles", "Calibration", "cycles", None),
+    ("acquisition", "Acquisition, 0.5 V step to 1 mV, 0 and 85 C", "ns", None),
+    ("droop", "Droop over 100 us at 85 C", "mV", None),
+    ("rejection_1mhz", "Supply rejection at 1 MHz", "dB", None),
+    ("rejection_10mhz", "Supply rejection at 10 MHz", "dB", None),
+    ("stability", "Phase margin, 0.5 pF", "deg", None),
+    ("supply_current", "Supply current, refresh every 10 us", "uA", None),
+]
+
+MODEL_ROWS = [
+    ("model_agreement", "Worst held error, model against transistors", "mV"),
+    ("model_transfer", "64-level transfer, worst held error", "mV"),
+    ("model_held_error", "Held error, worst of 1,000 parts", "mV"),
+    ("model_array_round", "Held error after a 64 us round at 85 C, worst of 1,000 parts", "mV"),
+    ("model_cold_hot", "Held error at 85 C of parts calibrated at 0 C, worst of 1,000", "mV"),
+]
+
+LOGIC_ROWS = [
+    ("logic_bench", "Logic testbench failures", "failures"),
+    ("logic_reset", "Output bits unknown after reset", "bits"),
+    ("flow_violations", "Routed grest_ctrl, violations", "violations"),
+    ("flow_setup_slack", "Setup slack, slow and fast, 5% derate", "ns"),
+    ("flow_hold_slack", "Hold slack, slow and fast, 5% derate", "ns"),
+]
+
+
+def read_values(run):
+    """Rows of a run's spec/values.csv as {row: [(where, value, netlist)]}."""
+    path = Path(run) / "spec" / "values.csv"
+    rows = {}
+    with open(path, newline="") as file:
+        reader = csv.DictReader(file)
+        if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
+            raise MeasureError(f"{path} lacks the columns row, where, value and netlist")
+        for line in reader:
+            try:
+                value = float(line["value"])
+            except ValueError:
+                raise MeasureError(f"{path}: row {line['row']} has the value '{line['value']}'") from None
+            rows.setdefault(line["row"], []).append((line["where"], value, line["netlist"]))
+    if not rows:
+        raise MeasureError(f"{path} holds no rows")
+    return rows
+
+
+def printed_figures(log):
+    """The 'name = value' figures of a command bench's log."""
+    figures = {}
+    for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", Path(log).read_text()):
+        figures[name] = float(value)
+    if not figures:
+        raise MeasureError(f"{log} prints no figures")
+    return figures
+
+
+def worst(entries, row):
+    """The entry furthest from its limit's side: largest for a max row, smallest for a min row."""
+    if not entries:
+        return None
+    pick = min if row in ("rejection_1mhz", "rejection_10mhz", "stability", "flow_setup_slack", "flow_hold_slack") else max
+    return pick(entries, key=lambda entry: abs(entry[1]) if pick is max else entry[1])
+
+
+def cell(entry):
+    if entry is None:
+        return "not run"
+    where, value, _ = entry
+    return f"{value:.3g} ({where})"
+
+
+def results_table(extracted, schematic, model):
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Figure", "     - Unit",
+             "     - Schematic", "     - Extracted core", "     - Model"]
+    for row, label, unit, model_figure in RESULTS:
+        model_text = f"{model[model_figure]:.3g} (tt)" if model_figure else "not modelled"
+        lines += [f"   * - {label}", f"     - {unit}", f"     - {cell(worst(schematic.get(row, []), row))}",
+                  f"     - {cell(worst(extracted.get(row, []), row))}", f"     - {model_text}"]
+    return "\n".join(lines)
+
+
+def simple_table(extracted, rows, column):
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Figure", "     - Unit", f"     - {column}"]
+    for row, label, unit in rows:
+        lines += [f"   * - {label}", f"     - {unit}", f"     - {cell(worst(extracted.get(row, []), row))}"]
+    return "\n".join(lines)
+
+
+# plots
+
+def held_error_plot(run, path, plt):
+    figure, axes = plt.subplots(figsize=(5, 3.2))
+    for corner in CORNERS:
+        figures = held_error.measure(read_raw(Path(run) / "spec" / "hold" / corner / "hold.raw"), 10e-6, 100e-9, 5, 0.45)
+        points = sorted((int(name[6:9]), value) for name, value in figures.items() if re.fullmatch(r"error_\d{3}mv_mv", name))
+        if len(points) != 5:
+            raise MeasureError(f"the hold run at {corner} gives {len(points)} setpoints, expected 5")
+        axes.plot([p[0] for p in points], [p[1] for p in points], marker="o", label=corner)
+    axes.axhline(2, color="grey", linestyle="--", linewidth=0.8)
+    axes.axhline(-2, color="grey", linestyle="--", linewidth=0.8)
+    axes.set_xlabel("Setpoint (mV)")
+    axes.set_ylabel("Held error (mV)")
+    axes.legend(fontsize=8)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+
+
+def acquisition_plot(run, path, plt):
+    vectors = read_raw(Path(run) / "spec" / "acquisition" / "tt_temp_85" / "acquisition.raw")
+    time = vectors["time"] * 1e6
+    figure, axes = plt.subplots(figsize=(5, 3.2))
+    axes.plot(time, vectors["v(vin)"], label="vin", linewidth=0.9)
+    axes.plot(time, vectors["v(vout)"], label="vout", linewidth=0.9)
+    axes.plot(time, vectors["v(sample)"] / 4, label="sample / 4", linewidth=0.7, color="grey")
+    axes.set_xlabel("Time (us)")
+    axes.set_ylabel("Voltage (V)")
+    axes.legend(fontsize=8)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+
+
+def offset_plot(run, path, plt):
+    figure, axes = plt.subplots(figsize=(5, 3.2))
+    for group, label in ((1, "0 C"), (2, "85 C")):
+        rows = np.loadtxt(Path(run) / "spec" / "model" / "tt" / f"offset_{group}" / "model_offset_low.txt", ndmin=2)
+        if rows.shape != (64, 2):
+            raise MeasureError(f"the offset table at {label} holds {rows.shape}, expected 64 rows of 2")
+        axes.plot(rows[:, 0], rows[:, 1] * 1e3, label=label, linewidth=0.9)
+    axes.set_xlabel("Trim code")
+    axes.set_ylabel("Offset at 0.45 V (mV)")
+    axes.legend(fontsize=8)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+
+
+def rejection_plot(extracted, path, plt):
+    figure, axes = plt.subplots(figsize=(5, 3.2))
+    for corner in CORNERS:
+        points = []
+        for row, frequency in (("rejection_1mhz", 1e6), ("rejection_10mhz", 1e7)):
+            found = [value for where, value, _ in extracted.get(row, []) if where.split()[0] == corner]
+            if len(found) != 1:
+                raise MeasureError(f"{row} has {len(found)} values at {corner}, expected one")
+            points.append((frequency, found[0]))
+        axes.semilogx([p[0] for p in points], [p[1] for p in points], marker="o", label=corner)
+    axes.axhline(30, color="grey", linestyle="--", linewidth=0.8)
+    axes.set_xlabel("Ripple frequency (Hz)")
+    axes.set_ylabel("Rejection (dB)")
+    axes.legend(fontsize=8)
+    axes.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+
+
+def distribution_plot(run, path, plt):
+    text = (Path(run) / "spec" / "model" / "tt" / "model" / "draws.log").read_text()
+    worst_mv = np.array([float(value) for value in re.findall(r"(?m)^part \d+ \d+ (\S+)$", text)]) * 1e3
+    if len(worst_mv) < 1000:
+        raise MeasureError(f"the model's draws hold {len(worst_mv)} parts, expected 1,000 or more")
+    figure, axes = plt.subplots(figsize=(5, 3.2))
+    axes.hist(worst_mv, bins=40)
+    axes.axvline(2, color="grey", linestyle="--", linewidth=0.8)
+    axes.set_xlabel("Worst held error of a part, 0.2 to 0.7 V (mV)")
+    axes.set_ylabel("Parts")
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+
+
+def build(run, schematic_run, template, out):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    extracted = read_values(run)
+    schematic = read_values(schematic_run)
+    model = printed_figures(Path(run) / "spec" / "model" / "tt" / "command.log")
+
+    plots = {
+        "datasheet_held_error.png": lambda path: held_error_plot(run, path, plt),
+        "datasheet_acquisition.png": lambda path: acquisition_plot(run, path, plt),
+        "datasheet_offset.png": lambda path: offset_plot(run, path, plt),
+        "datasheet_rejection.png": lambda path: rejection_plot(extracted, path, plt),
+        "datasheet_distribution.png": lambda path: distribution_plot(run, path, plt),
+    }
+    for name, draw in plots.items():
+        draw(Path(out) / name)
+
+    text = Path(template).read_text()
+    fills = {
+        "RUN": str(run), "SCHEMATIC_RUN": str(schematic_run),
+        "RESULTS_TABLE": results_table(extracted, schematic, model),
+        "MODEL_TABLE": simple_table(extracted, MODEL_ROWS, "Model"),
+        "LOGIC_TABLE": simple_table(extracted, LOGIC_ROWS, "Icarus and OpenROAD"),
+        "MODEL_CODE": f"{model['model_code']:.0f}", "TRANSISTOR_CODE": f"{model['transistor_code']:.0f}",
+        "DRAWS_P50": f"{model['held_error_p50_mv']:.2f}", "DRAWS_P99": f"{model['held_error_p99_mv']:.2f}",
+    }
+    for key, value in fills.items():
+        text = text.replace("{{" + key + "}}", value)
+    left = re.findall(r"\{\{(\w+)\}\}", text)
+    if left:
+        raise MeasureError(f"the template names fills that the generator lacks: {', '.join(left)}")
+    header = (f".. Generated by grest/datasheet.py (make datasheet) from the runs {run} and {schematic_run},\n"
+              f".. with doc/datasheet.rst.in as its text. Edit the template, not this file.\n\n")
+    (Path(out) / "datasheet.rst").write_text(header + text)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", default="build/signoff/grest")
+    parser.add_argument("--schematic-run", default="build/schematic")
+    parser.add_argument("--template", default="doc/datasheet.rst.in")
+    parser.add_argument("--out", default="doc")
+    args = parser.parse_args(argv)
+    try:
+        build(args.run, args.schematic_run, args.template, args.out)
+    except (MeasureError, OSError, KeyError, ValueError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,144 @@
+import math
+
+import numpy as np
+import pytest
+
+from grest import model_bench
+from grest.waveform import MeasureError
+from rawwriter import pulse
+
+HEADER = ".param MC_MM_SWITCH=0\n.option seed=1 \n.temp 27\n.param vdd=1.8\n.param MC_MM_SWITCH=0\n"
+
+
+def test_mismatch_header_sets_switch_and_seed():
+    text = model_bench.with_mismatch(HEADER, 7)
+    assert "MC_MM_SWITCH=0" not in text and text.count("MC_MM_SWITCH=1") == 2
+    assert ".option seed=7\n" in text and "seed=1" not in text
+
+
+def test_mismatch_header_without_seed_fails():
+    with pytest.raises(MeasureError):
+        model_bench.with_mismatch(".param MC_MM_SWITCH=0\n.temp 27\n", 3)
+
+
+def test_header_temperature():
+    assert model_bench.header_temperature(HEADER) == 27.0
+    with pytest.raises(MeasureError):
+        model_bench.header_temperature(".param vdd=1.8\n")
+
+
+DECK = """* title
+vdac dac 0 pwl(0 0 1u 0.45
++ 16u 0.45 16.005u 0.2)
+vrefresh refresh 0 pwl(0 0
++ 16.32u 0 16.325u {vdd} 16.52u {vdd} 16.525u 0
++ 27.52u 0 27.525u {vdd} 27.72u {vdd} 27.725u 0)
+"""
+
+
+def test_line_and_requests_of_the_hold_deck():
+    line, requests = model_bench.line_and_requests(DECK)
+    assert np.array(line) == pytest.approx(np.array([(0, 0), (1000, 0.45), (16000, 0.45), (16005, 0.2)]))
+    assert requests == pytest.approx([16325, 27525])
+
+
+@pytest.mark.parametrize("deck", [DECK.replace("vrefresh", "vother"), DECK.replace("16.005u 0.2", "16.005u"),
+                                  DECK.replace("16.005u", "16.005x")])
+def test_garbled_hold_deck_fails(deck):
+    with pytest.raises(MeasureError):
+        model_bench.line_and_requests(deck)
+
+
+def test_bit_weights_recovered():
+    weights = np.array([24.0, 12.0, 6.1, 2.9, 1.5, 0.75]) * 1e-3
+    codes = np.arange(64)
+    table = -0.02 + sum(weights[k] * ((codes >> (5 - k)) & 1) for k in range(6))
+    assert model_bench.bit_weights(table) == pytest.approx(weights, abs=1e-12)
+
+
+def test_printed_figure_read_once():
+    assert model_bench.printed("noise_uv_rms = 9.84e+01\n", "noise_uv_rms") == pytest.approx(98.4)
+    assert model_bench.printed("ac1.hold_pf = 2.1e+00\n", "hold_pf") == pytest.approx(2.1)
+    with pytest.raises(MeasureError):
+        model_bench.printed("noise_uv_rms = 1\nnoise_uv_rms = 2\n", "noise_uv_rms")
+    with pytest.raises(MeasureError):
+        model_bench.printed("nothing here\n", "noise_uv_rms")
+
+
+def test_read_columns_checks_its_shape(tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_text("".join(f" {k} {0.001 * k:e}\n" for k in range(4)))
+    assert model_bench.read_columns(path, 4) == pytest.approx([0, 0.001, 0.002, 0.003])
+    with pytest.raises(MeasureError):
+        model_bench.read_columns(path, 5)
+
+
+# a hold block run with known parameters, on the eleven-hold sequence of the deck
+SEQUENCE = [0.45, 0.2, 0.7, 0.325, 0.575, 0.2, 0.45, 0.7, 0.575, 0.325, 0.45]
+FAR = [0.2, 0.7, 0.2, 0.7, 0.2, 0.7, 0.7, 0.2, 0.2, 0.7, 0.2]
+KNOWN = {"error": [-0.3e-3, -0.4e-3, -0.5e-3, -0.6e-3, -0.8e-3], "carry": 2e-4, "tail": -5e-4, "tau": 400e-9,
+         "k_line": 3e-4, "droop": [1.0, 2.0, 3.0, 4.0, 5.0]}
+
+
+def synthetic_hold(known, falls_dropped=0):
+    time = np.arange(0, 70e-6, 10e-9)
+    dac = np.full_like(time, 0.45)
+    vout = np.full_like(time, 0.45)
+    sample = np.zeros_like(time)
+    previous = 0.45
+    for index, (level, far) in enumerate(zip(SEQUENCE, FAR)):
+        rise = 4e-6 + 6e-6 * index
+        fall = rise + 0.5e-6
+        if index >= len(SEQUENCE) - falls_dropped:
+            break
+        sample += pulse(time, rise, fall, 1.8)
+        span = (time >= rise - 0.3e-6) & (time < fall + 2.5e-6)
+        dac[span] = level
+        late = time >= fall + 2.5e-6
+        dac[late] = far
+        place = [0.2, 0.325, 0.45, 0.575, 0.7].index(level)
+        after = time - fall
+        held = time >= fall
+        step = previous - level
+        value = (level + known["error"][place] + known["carry"] * step + known["tail"] * step * np.exp(-after / known["tau"])
+                 + known["droop"][place] * after + known["k_line"] * (dac - level))
+        vout[held] = value[held]
+        previous = level
+    return {"time": time, "v(vdd)": np.full_like(time, 1.8), "v(dac)": dac, "v(vout)": vout, "v(sample)": sample}
+
+
+def test_hold_fit_recovers_known_parameters():
+    fit = model_bench.fit_hold(synthetic_hold(KNOWN))
+    assert fit["error"] == pytest.approx(KNOWN["error"], abs=2e-6)
+    assert fit["carry"] == pytest.approx(KNOWN["carry"], abs=2e-6)
+    assert fit["tail"] == pytest.approx(KNOWN["tail"], rel=0.05)
+    assert fit["tail_ns"] == pytest.approx(400, rel=0.05)
+    assert fit["k_line"] == pytest.approx(KNOWN["k_line"], rel=0.02)
+    assert fit["droop"] == pytest.approx(KNOWN["droop"], rel=0.01)
+
+
+def test_hold_fit_keeps_the_signs():
+    flipped = dict(KNOWN, carry=-KNOWN["carry"], tail=-KNOWN["tail"], k_line=-KNOWN["k_line"])
+    fit = model_bench.fit_hold(synthetic_hold(flipped))
+    assert fit["carry"] < 0 < fit["tail"] and fit["k_line"] < 0
+
+
+def test_hold_fit_with_missing_holds_fails():
+    with pytest.raises(MeasureError):
+        model_bench.fit_hold(synthetic_hold(KNOWN, falls_dropped=1))
+
+
+def test_hold_fit_with_missing_vector_fails():
+    vectors = synthetic_hold(KNOWN)
+    del vectors["v(dac)"]
+    with pytest.raises(MeasureError):
+        model_bench.fit_hold(vectors)
+
+
+def test_parts_counts_every_part():
+    output = "part 0 37 0.000500\npart 1 36 0.001250\ndone 2\n"
+    assert model_bench.parts(output, 2) == pytest.approx([0.5, 1.25])
+    with pytest.raises(MeasureError):
+        model_bench.parts(output, 3)
+    with pytest.raises(MeasureError):
+        model_bench.parts(output.replace("done 2", ""), 2)
