@@ -97,9 +97,72 @@ Warm-up bench lost its logic in another folder
    named there, as signoff does for plain decks. The bench also writes the deck's includes
    out and drops its own copy of grest_core, which the extracted netlist supplies.
 
+Refresh request lost during a window
+   grest_ctrl cleared its request flag on every cycle of a sample window, and the clear took
+   priority over a new rising edge of refresh, so a request that arrived during a window was
+   dropped. The logic bench's case of requests at cycles 100 and 104 after reset got one
+   window instead of two. The flag is now cleared only as its window opens, and a new edge
+   always sets it, so the second request gets the window that follows (cycle 108).
+
+Model parameter file read without checks
+   The model's loader stopped silently at a comment line and left every table at zero, and it
+   accepted a file with a parameter missing or with a table of the wrong length. The loader
+   now skips comment lines, and stops on an unknown name, a repeated name, a wrong count or a
+   parameter that never appears.
+
+Offset tables by one operating point a code
+   The first model bench swept the trim codes with one .op each, and every .op began with
+   gmin stepping, so a sweep of 128 codes took 72 s on one thread. The code is now one swept
+   source split into bits by behavioural sources ahead of the kit buffers, and a DC sweep
+   carries each code on from the last. That took a sweep of both cal states to 53 s, and the
+   mismatch runs leave the cal-high sweep out.
+
+Comparator bench title
+   The model bench writes its block runs from the project's benches, and stopped at the
+   comparator bench, whose title line did not start with an asterisk. The title line now
+   starts like every other bench's.
+
+Flow results moved with the run folder
+   Yosys records the source paths relative to the folder it runs in, and those names changed
+   the synthesised netlist, so the same RTL gave 73.15 ns and 0.114 ns of setup and hold slack
+   in one folder and 73.90 ns and 0.094 ns in another. flow/run_flow.sh now copies the RTL into
+   the work folder first, and every folder gives the same database.
+
+OpenROAD stopped in the fanout count
+   The OpenROAD build on this machine crashes with signal 11 when it counts fanout violations
+   after slack has been computed. The flow's report runs report_check_types first, which
+   avoids it. The flow's own `make run` pipes OpenROAD through tee and hides its exit status,
+   so the script reads four marker lines that the report prints last and fails without them.
+
 Trapezoidal ringing in the stress bench
    The trapezoidal method rang on fast logic edges and showed logic nodes at 2.2 V, which read
    as overstress. The stress bench uses Gear integration.
+
+Model
+-----
+
+The real-number model (model/grest_model.sv) takes every table and constant from block runs
+that its bench makes on the extracted core at the corner. Figures below come from `signoff sim
+signoff/grest.toml model --corner tt`, extracted core, with the model in Icarus.
+
+Independent bit draws broke the DAC
+   The first many-draw run drew an error for each trim bit on its own, with the spread of the
+   least-squares bit weights over ten mismatch runs of the offset deck. Bit 5 then had a sigma
+   of 2.78 mV, about 3.7 steps, so a part's carry from code 31 to 32 could fall several steps
+   and the median part's worst held error came out at 1.39 mV, with 11.3 mV at the worst of
+   1,000. The spread is not a bit error. The replica that sets the step moves every bit
+   together, and the mismatch runs show a common scale of 11.2% sigma with residuals of only
+   6 to 26 uV a bit. The model now draws a scale for the whole DAC and a small residual for
+   each bit, and the same 1,000 parts give a median of 0.56 mV and a worst of 1.08 mV.
+
+Hold parameters fitted from one block run
+   The line's coupling, the settling tail and the dependence on the value held before are
+   fitted together from eleven holds at code 32, each setpoint reached once from below and
+   once from above, with the line stepped to the far end 2.5 us after each fall. At tt the
+   fit leaves 2.0 uV rms, with a coupling of 65 ppm of the line's move, a tail of
+   -0.56 mV per volt of step with an 880 ns time constant and a standing term of 0.43 mV per
+   volt. The model then agrees with the hold deck within 0.029 mV on the worst held error
+   (0.378 against 0.349 mV), at the code that both searches chose (34).
 
 Buffer
 ------
@@ -289,3 +352,41 @@ Phase margin read past 180 deg
    crossover, and the bench printed a margin of 316 deg, which passed, for a follower that
    oscillates rail to rail. The margin is now taken into -180 to 180 deg, which leaves the
    clean figures as they were and gives -44 deg for the fault.
+
+Crossed corners
+---------------
+
+The locked corners put slow devices with low supply and cold, and fast devices with high
+supply and hot. signoff/crossed/ runs the shortest bench of each block at ten more
+combinations within 1.62 to 1.98 V and 0 to 85 C (`make crossed`, outside CI): slow and hot,
+slow and cold at high supply, fast at low supply both hot and cold, slow devices with low R
+and C, fast devices with high R and C, and sf and fs at both ends. Figures come from one run
+of both configurations, extracted core with the DAC and comparator as schematics, and device
+margins on the schematic leaves. The whole cell calibrates in 55 cycles and meets every
+locked row at every crossing, with a held error of at most 1.31 mV (fs_hot_high). Note that
+in this kit sf gives fast NMOS and slow PMOS.
+
+Follower span with a fast PMOS and a slow NMOS (open)
+   At fs_hot_high with a 0.2 V input, the pair's Vsg is 0.48 V and the load's Vgs 0.51 V,
+   which leaves the pair 0.17 V of drain-source voltage. Its output conductance rises to
+   2.97 uS against 0.70 uS at 0.7 V, and with trimb 32 to 37 mV below trima (the driver runs
+   at five times the loads' current density) the follower error spans -3.41 to -2.44 mV
+   before trim. The span after trim is 0.96 mV against the 0.1 mV budget, and the hold bench
+   reads -1.31 mV at 0.2 V. ff_hot_low (0.24 mV) and fs_cold_low (0.13 mV) miss the same
+   way. Three sizings were tried on the schematic (a 75 um driver, a 2 um pair with a 100 um
+   driver, and doubled load, driver and dump widths); none kept every corner within 0.1 mV,
+   and the best left 0.18 mV. The first stage needs more headroom at the low end, with trimb
+   at trima, and stays listed in signoff/pending.
+
+Trim range at low R (open)
+   The step is the 10 uA input times the segmented drop resistor, so low R with slow devices
+   or a low supply gives steps of 0.65 to 0.69 mV and ranges of 20.1 to 21.8 mV against 22.
+   This is the cause behind the open trim_step row, and a bias referred to the same poly
+   would fix both.
+
+Trim drift with a fast PMOS at 1.62 V (open)
+   At ff_cold_low and fs_cold_low the replica's current falls 11.2% from 0 to 85 C while the
+   pair's 1/gm rises 13.8 to 14.5%, and the splitters run in triode, so side B takes 0.258 to
+   0.278 of the current instead of 0.25. The correction drifts by 0.31 and 0.41 mV against the
+   0.25 mV budget. The same devices at 1.98 V drift by 0.11 mV. Splitters held in saturation
+   and a replica ratio tuned at this crossing are the fix, and it stays listed.

@@ -14,35 +14,35 @@ from .waveform import MeasureError
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
-# rows of the results table: (row, figure label, unit, model figure or None)
+# rows of the results table: (row, figure, limit, model figure or None)
 RESULTS = [
-    ("function_corners", "Held error after trim, no mismatch", "mV", "model_worst_mv"),
-    ("held_error", "Held error after trim, worst of 6 mismatch samples", "mV", None),
-    ("offset_trimmed", "Offset at 0.45 V after trim, worst of 6 samples", "mV", None),
-    ("offset_before_trim", "Offset at 0.45 V before trim, worst of 6 samples", "mV", None),
-    ("calibration_cycles", "Calibration", "cycles", None),
-    ("acquisition", "Acquisition, 0.5 V step to 1 mV, 0 and 85 C", "ns", None),
-    ("droop", "Droop over 100 us at 85 C", "mV", None),
-    ("rejection_1mhz", "Supply rejection at 1 MHz", "dB", None),
-    ("rejection_10mhz", "Supply rejection at 10 MHz", "dB", None),
-    ("stability", "Phase margin, 0.5 pF", "deg", None),
-    ("supply_current", "Supply current, refresh every 10 us", "uA", None),
+    ("function_corners", "Held error after trim, no mismatch", "at most 2 mV", "model_worst_mv"),
+    ("held_error", "Held error after trim, worst of 6 mismatch samples", "at most 2 mV", None),
+    ("offset_trimmed", "Offset at 0.45 V after trim, worst of 6 samples", "at most 1 mV", None),
+    ("offset_before_trim", "Offset at 0.45 V before trim, worst of 6 samples", "reported, mV", None),
+    ("calibration_cycles", "Calibration", "at most 64 cycles", None),
+    ("acquisition", "Acquisition, 0.5 V step to 1 mV, 0 and 85 C", "at most 500 ns", None),
+    ("droop", "Droop over 100 us at 85 C", "at most 1 mV (0.2 stretch)", None),
+    ("rejection_1mhz", "Supply rejection at 1 MHz", "at least 30 dB", None),
+    ("rejection_10mhz", "Supply rejection at 10 MHz (stretch)", "at least 30 dB", None),
+    ("stability", "Phase margin, 0.5 pF", "at least 60 deg", None),
+    ("supply_current", "Supply current, refresh every 10 us", "at most 100 uA", None),
 ]
 
 MODEL_ROWS = [
-    ("model_agreement", "Worst held error, model against transistors", "mV"),
-    ("model_transfer", "64-level transfer, worst held error", "mV"),
-    ("model_held_error", "Held error, worst of 1,000 parts", "mV"),
-    ("model_array_round", "Held error after a 64 us round at 85 C, worst of 1,000 parts", "mV"),
-    ("model_cold_hot", "Held error at 85 C of parts calibrated at 0 C, worst of 1,000", "mV"),
+    ("model_agreement", "Worst held error, model against transistors", "at most 0.3 mV"),
+    ("model_transfer", "64-level transfer, worst held error", "at most 2 mV"),
+    ("model_held_error", "Held error, worst of 1,000 parts", "at most 2 mV"),
+    ("model_array_round", "Held error after a 64 us round at 85 C, worst of 1,000 parts", "at most 2 mV"),
+    ("model_cold_hot", "Held error at 85 C of parts calibrated at 0 C, worst of 1,000", "at most 2 mV"),
 ]
 
 LOGIC_ROWS = [
-    ("logic_bench", "Logic testbench failures", "failures"),
-    ("logic_reset", "Output bits unknown after reset", "bits"),
-    ("flow_violations", "Routed grest_ctrl, violations", "violations"),
-    ("flow_setup_slack", "Setup slack, slow and fast, 5% derate", "ns"),
-    ("flow_hold_slack", "Hold slack, slow and fast, 5% derate", "ns"),
+    ("logic_bench", "Logic testbench failures", "none"),
+    ("logic_reset", "Output bits unknown after reset", "none"),
+    ("flow_violations", "Routed grest_ctrl, violations", "none"),
+    ("flow_setup_slack", "Setup slack, slow and fast, 5% derate", "at least 0 ns"),
+    ("flow_hold_slack", "Hold slack, slow and fast, 5% derate", "at least 0 ns"),
 ]
 
 
@@ -87,27 +87,38 @@ def cell(entry):
     if entry is None:
         return "not run"
     where, value, _ = entry
+    where = re.sub(r" fripple=\S+", "", where)
     return f"{value:.3g} ({where})"
 
 
 def results_table(extracted, schematic, model):
-    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Figure", "     - Unit",
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Figure", "     - Limit",
              "     - Schematic", "     - Extracted core", "     - Model"]
-    for row, label, unit, model_figure in RESULTS:
+    for row, label, limit, model_figure in RESULTS:
         model_text = f"{model[model_figure]:.3g} (tt)" if model_figure else "not modelled"
-        lines += [f"   * - {label}", f"     - {unit}", f"     - {cell(worst(schematic.get(row, []), row))}",
+        lines += [f"   * - {label}", f"     - {limit}", f"     - {cell(worst(schematic.get(row, []), row))}",
                   f"     - {cell(worst(extracted.get(row, []), row))}", f"     - {model_text}"]
     return "\n".join(lines)
 
 
 def simple_table(extracted, rows, column):
-    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Figure", "     - Unit", f"     - {column}"]
-    for row, label, unit in rows:
-        lines += [f"   * - {label}", f"     - {unit}", f"     - {cell(worst(extracted.get(row, []), row))}"]
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Figure", "     - Limit", f"     - {column}"]
+    for row, label, limit in rows:
+        value = cell(worst(extracted.get(row, []), row)).replace(" (tt)", "")
+        lines += [f"   * - {label}", f"     - {limit}", f"     - {value}"]
     return "\n".join(lines)
 
 
 # plots
+
+def finish(figure, axes, path, xlabel, ylabel, legend=True):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    if legend:
+        axes.legend(fontsize=8)
+    axes.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
 
 def held_error_plot(run, path, plt):
     figure, axes = plt.subplots(figsize=(5, 3.2))
@@ -119,12 +130,7 @@ def held_error_plot(run, path, plt):
         axes.plot([p[0] for p in points], [p[1] for p in points], marker="o", label=corner)
     axes.axhline(2, color="grey", linestyle="--", linewidth=0.8)
     axes.axhline(-2, color="grey", linestyle="--", linewidth=0.8)
-    axes.set_xlabel("Setpoint (mV)")
-    axes.set_ylabel("Held error (mV)")
-    axes.legend(fontsize=8)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path, dpi=100)
+    finish(figure, axes, path, "Setpoint (mV)", "Held error (mV)")
     plt.close(figure)
 
 
@@ -135,12 +141,7 @@ def acquisition_plot(run, path, plt):
     axes.plot(time, vectors["v(vin)"], label="vin", linewidth=0.9)
     axes.plot(time, vectors["v(vout)"], label="vout", linewidth=0.9)
     axes.plot(time, vectors["v(sample)"] / 4, label="sample / 4", linewidth=0.7, color="grey")
-    axes.set_xlabel("Time (us)")
-    axes.set_ylabel("Voltage (V)")
-    axes.legend(fontsize=8)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path, dpi=100)
+    finish(figure, axes, path, "Time (us)", "Voltage (V)")
     plt.close(figure)
 
 
@@ -151,12 +152,7 @@ def offset_plot(run, path, plt):
         if rows.shape != (64, 2):
             raise MeasureError(f"the offset table at {label} holds {rows.shape}, expected 64 rows of 2")
         axes.plot(rows[:, 0], rows[:, 1] * 1e3, label=label, linewidth=0.9)
-    axes.set_xlabel("Trim code")
-    axes.set_ylabel("Offset at 0.45 V (mV)")
-    axes.legend(fontsize=8)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path, dpi=100)
+    finish(figure, axes, path, "Trim code", "Offset at 0.45 V (mV)")
     plt.close(figure)
 
 
@@ -171,12 +167,7 @@ def rejection_plot(extracted, path, plt):
             points.append((frequency, found[0]))
         axes.semilogx([p[0] for p in points], [p[1] for p in points], marker="o", label=corner)
     axes.axhline(30, color="grey", linestyle="--", linewidth=0.8)
-    axes.set_xlabel("Ripple frequency (Hz)")
-    axes.set_ylabel("Rejection (dB)")
-    axes.legend(fontsize=8)
-    axes.grid(alpha=0.3, which="both")
-    figure.tight_layout()
-    figure.savefig(path, dpi=100)
+    finish(figure, axes, path, "Ripple frequency (Hz)", "Rejection (dB)")
     plt.close(figure)
 
 
@@ -188,11 +179,7 @@ def distribution_plot(run, path, plt):
     figure, axes = plt.subplots(figsize=(5, 3.2))
     axes.hist(worst_mv, bins=40)
     axes.axvline(2, color="grey", linestyle="--", linewidth=0.8)
-    axes.set_xlabel("Worst held error of a part, 0.2 to 0.7 V (mV)")
-    axes.set_ylabel("Parts")
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path, dpi=100)
+    finish(figure, axes, path, "Worst held error of a part, 0.2 to 0.7 V (mV)", "Parts", legend=False)
     plt.close(figure)
 
 

@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import os
 import re
 import subprocess
 import sys
@@ -14,7 +13,7 @@ import numpy as np
 from . import held_error
 from .rawfile import read_raw
 from .rejection import measure as rejection
-from .warmup import at_temperature, compose, ngspice
+from .warmup import at_temperature, compose, ngspice, signoff_inputs
 from .waveform import MeasureError, check_vectors, crossings, report, value_at
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -356,16 +355,10 @@ def main(argv=None):
     parser.add_argument("--draws", type=int, default=1000)
     parser.add_argument("--jobs", type=int, default=4)
     args = parser.parse_args(argv)
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve(strict=True)
-    except KeyError as missing:
-        print(f"model: {missing} is not set", file=sys.stderr)
+    inputs = signoff_inputs("model")
+    if inputs is None:
         return 1
-    except OSError as error:
-        print(f"model: {error}", file=sys.stderr)
-        return 1
+    folder, header, netlist = inputs
     return report("model", lambda: run(folder, header, netlist, args.draws, args.jobs))
 
 

@@ -121,6 +121,21 @@ def run(folder, header, netlist, cold, hot, hold, holds):
     return figures
 
 
+def signoff_inputs(tool):
+    """Run folder, header text and netlist path that signoff hands a command bench, or None."""
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve(strict=True)
+    except KeyError as missing:
+        print(f"{tool}: {missing} is not set", file=sys.stderr)
+        return None
+    except OSError as error:
+        print(f"{tool}: {error}", file=sys.stderr)
+        return None
+    return folder, header, netlist
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--cold", type=float, default=0.0)
@@ -128,16 +143,10 @@ def main(argv=None):
     parser.add_argument("--hold-us", type=float, default=10.0)
     parser.add_argument("--holds", type=int, default=5)
     args = parser.parse_args(argv)
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve(strict=True)
-    except KeyError as missing:
-        print(f"warmup: {missing} is not set", file=sys.stderr)
+    inputs = signoff_inputs("warmup")
+    if inputs is None:
         return 1
-    except OSError as error:
-        print(f"warmup: {error}", file=sys.stderr)
-        return 1
+    folder, header, netlist = inputs
     return report("warmup", lambda: run(folder, header, netlist, args.cold, args.hot, args.hold_us * 1e-6, args.holds))
 
 

@@ -388,8 +388,9 @@ module grest_ctrl_tb;
         for (int d = -1; d <= 1; d++) landing[d] = 0;
         repeat (2) @(negedge clk);
 
-        // refresh requests during both searches give one window after calibration, and
-        // requests after it one window each, however long refresh stays high
+        // refresh requests during both searches give one window after calibration, requests
+        // after it one window each however long refresh stays high, and a request during a
+        // window gets the next one
         start_part(1);
         clear_plan();
         request(20, 2);

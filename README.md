@@ -33,21 +33,23 @@ and comparator as schematics. The schematic columns are `signoff sim --schematic
 benches on the same commit. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C)
 and ff_hot (1.98 V, 85 C, low R and C). A mismatch sample draws other values in the flat
 extracted netlist than in the schematic, so the sample figures of the two columns are two
-sets of draws.
+sets of draws. The model column is the real-number model on the hold deck's own sequence at
+tt, from the model bench of the same CI run, with its tables taken from block runs on the
+extracted core.
 
-| Figure | Limit | tt sch | tt ext | ss_cold sch | ss_cold ext | ff_hot sch | ff_hot ext | Bench |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| Held error, 0.2 to 0.7 V, after calibration | 2 mV | 0.62 | 0.35 | 0.24 | 0.72 | 0.12 | 0.64 | hold |
-| Held error, worst of 6 mismatch samples | 2 mV | 0.57 | 0.65 | 0.67 | 0.59 | 0.53 | 0.68 | hold |
-| Offset at 0.45 V after trim, worst of 6 samples | 1 mV | 0.29 | 0.48 | 0.48 | 0.26 | 0.41 | 0.39 | hold |
-| Offset at 0.45 V before trim, worst of 6 samples (reported) | none | 8.19 | 4.92 | 8.11 | 4.70 | 8.74 | 5.60 | hold |
-| Calibration | 64 cycles | 55 | 55 | 55 | 55 | 55 | 55 | hold |
-| Acquisition, 0.5 V step to 1 mV, 0.5 pF (worst of 0 and 85 C) | 500 ns | 158 | 166 | 185 | 194 | 132 | 140 | acquisition |
-| Droop over 100 us at 85 C | 1 mV (stretch 0.2) | 0.135 | 0.144 | 0.151 | 0.165 | 0.127 | 0.131 | droop |
-| Rejection of 20 mV at 1 MHz on vdd | 30 dB | 44.4 | 44.6 | 47.4 | 47.6 | 41.8 | 42.1 | psrr |
-| Rejection at 10 MHz (stretch) | 30 dB | 38.7 | 34.2 | 37.2 | 33.6 | 37.8 | 33.2 | psrr |
-| Buffer phase margin, 0.5 pF | 60 deg | 81.1 | 80.6 | 83.9 | 83.4 | 77.5 | 77.0 | stability |
-| Supply current, refresh every 10 us | 100 uA | 79.2 | 79.1 | | | | | current |
+| Figure | Limit | tt sch | tt ext | tt model | ss_cold sch | ss_cold ext | ff_hot sch | ff_hot ext | Bench |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| Held error, 0.2 to 0.7 V, after calibration | 2 mV | 0.62 | 0.35 | 0.378 | 0.24 | 0.72 | 0.12 | 0.64 | hold |
+| Held error, worst of 6 mismatch samples | 2 mV | 0.57 | 0.65 | | 0.67 | 0.59 | 0.53 | 0.68 | hold |
+| Offset at 0.45 V after trim, worst of 6 samples | 1 mV | 0.29 | 0.48 | | 0.48 | 0.26 | 0.41 | 0.39 | hold |
+| Offset at 0.45 V before trim, worst of 6 samples (reported) | none | 8.19 | 4.92 | | 8.11 | 4.70 | 8.74 | 5.60 | hold |
+| Calibration | 64 cycles | 55 | 55 | | 55 | 55 | 55 | 55 | hold |
+| Acquisition, 0.5 V step to 1 mV, 0.5 pF (worst of 0 and 85 C) | 500 ns | 158 | 166 | | 185 | 194 | 132 | 140 | acquisition |
+| Droop over 100 us at 85 C | 1 mV (stretch 0.2) | 0.135 | 0.144 | | 0.151 | 0.165 | 0.127 | 0.131 | droop |
+| Rejection of 20 mV at 1 MHz on vdd | 30 dB | 44.4 | 44.6 | | 47.4 | 47.6 | 41.8 | 42.1 | psrr |
+| Rejection at 10 MHz (stretch) | 30 dB | 38.7 | 34.2 | | 37.2 | 33.6 | 37.8 | 33.2 | psrr |
+| Buffer phase margin, 0.5 pF | 60 deg | 81.1 | 80.6 | | 83.9 | 83.4 | 77.5 | 77.0 | stability |
+| Supply current, refresh every 10 us | 100 uA | 79.2 | 79.1 | | | | | | current |
 
 The project's own rows, from the same CI run (extracted core):
 
@@ -72,12 +74,57 @@ Its extracted coupling from vin to vhold is 0.147 fF. The device margins of the 
 (signoff/grest_leaves.toml, schematics) are at least 96 mV, and the follower error changes by
 at most 0.071 mV over the range.
 
+The real-number model, the calibration logic and its flow, from the same CI run:
+
+| Figure | Limit | Result | Bench |
+| --- | --- | --- | --- |
+| Worst held error, model against the hold deck at tt, at the transistors' code | 0.3 mV | 0.029 | model |
+| Trim code of the hold deck and of the model's own search | reported | 34 and 34 | model |
+| 64-level transfer, worst held error (model) | 2 mV | 0.335 | model |
+| Held error, worst of 1,000 model parts with mismatch, comparator noise and kT/C | 2 mV | 1.08 (median 0.56) | model |
+| Held error after a 64 us array round at 85 C, worst of 1,000 parts | 2 mV | 1.05 | model |
+| Held error at 85 C of parts calibrated at 0 C, worst of 1,000 | 2 mV | 1.48 | model |
+| Logic testbench failures (Icarus, around the model) | 0 | 0 | logic |
+| Output bits of grest_ctrl unknown after reset | 0 | 0 | logic |
+| Routed grest_ctrl on sky130hd: violations | 0 | 0 | flow |
+| Setup and hold slack, slow and fast corners, 5% derate | 0 ns | 73.2 and 0.105 | flow |
+
+The model's parts draw a buffer offset (3.5 mV sigma), a comparator offset (3.0 mV), a scale
+of the whole trim DAC (11% sigma, set by its replica) and a residual for each bit, from ten
+mismatch runs of the block deck, and a comparator noise (69 uV rms, .noise estimate) and kT/C
+(43 uV rms on the extracted 2.21 pF) at every strobe and sample.
+
 Two trim rows are not met after three recorded attempts, because the step follows the poly
-resistor's corner, and they stand in signoff/pending with their figures, together with the
-parts that are not built yet (the real-number model, the logic bench and flow, the logic
-fault, the datasheet and the array's reset rule). One hold deck on the extracted core takes
-104 s at tt on one thread, over its 90 s budget (doc/design_notes.rst), and the whole CI run
-took 20 minutes on 8 cores.
+resistor's corner, and they stand in signoff/pending with their figures. The refresh array is
+later work, and the rule for its reset sequencer is listed there too. One hold deck on the
+extracted core takes about 100 s at tt on one thread, over its 90 s budget
+(doc/design_notes.rst).
+
+Outside CI, `make crossed` runs the shortest bench of each block at ten crossings of supply,
+temperature and process (signoff/crossed/). The whole cell meets every locked row at all of
+them, with a held error of at most 1.31 mV. The trim DAC's step, range and drift and the
+buffer's follower span miss their project budgets at some crossings, and those rows stand in
+signoff/pending with their causes (doc/design_notes.rst, crossed corners).
+
+## Where each part is judged
+
+| Part of the specification | Configuration | Bench and rows |
+| --- | --- | --- |
+| Held error after trim, every corner and seed, extracted core | signoff/grest.toml | hold: function_typical, function_corners, held_error |
+| Offset at 0.45 V after trim, offset before trim reported | signoff/grest.toml | hold: offset_trimmed, offset_before_trim |
+| Acquisition, 0.5 V step to 1 mV, 0.5 pF, extracted | signoff/grest.toml, signoff/grest_core.toml | acquisition, core_acquisition |
+| Droop at 85 C, and its stretch row | signoff/grest.toml | droop: droop, droop_stretch |
+| Rejection at 1 MHz, and 10 MHz as a stretch row | signoff/grest.toml | psrr: rejection_1mhz, rejection_10mhz |
+| Calibration within 64 cycles, transistors with logic | signoff/grest.toml | hold: calibration_cycles |
+| Supply current at typical | signoff/grest.toml | current: supply_current |
+| Buffer stability, every bias derived from the 10 uA input (power-up in every hold run) | signoff/grest.toml | stability, hold |
+| Drawn core: DRC, LVS, common-centroid pair | signoff/grest_core.toml | layout checks, fault_layout_pair |
+| Model agreement, 64-level transfer, many draws, array round, cold to hot | signoff/grest.toml | model: model_agreement, model_transfer, model_held_error, model_array_round, model_cold_hot |
+| Logic testbench and reset test | signoff/grest.toml | logic: logic_bench, logic_reset |
+| Stock OpenROAD flow, slow and fast, 5% derate | signoff/grest.toml | flow: flow_violations, flow_setup_slack, flow_hold_slack |
+| Planted faults (two in circuits, one in the layout, one in the logic) | signoff/grest.toml, signoff/grest_core.toml | fault_miller, fault_switch_on, fault_switch_on_model, fault_layout_pair, fault_logic_search_b |
+| Design review cases | all three | doc/design_review.rst names the row or run of each |
+| 64-cell refresh array | none | later work, listed in signoff/pending (array_reset) |
 
 ## Getting started
 
@@ -85,6 +132,9 @@ took 20 minutes on 8 cores.
     make corners          # every bench at the three corners, with mismatch samples
     make layout extract   # grest_core drawn by Magic, then extracted
     make cal              # calibration at the three corners
+    make model            # model bench at tt: block runs, the model in Icarus, agreement
+    make datasheet        # doc/datasheet.rst from the last sign-off run and a schematic run
+    make crossed          # crossed corners, outside CI
     make test             # measurement unit tests
 
 `make ci` is the test command: it builds the netlists and the logic, runs the unit tests and
@@ -92,8 +142,10 @@ then `signoff run` on each configuration in signoff/. `.ci/run` installs what CI
 calls it.
 
 The project needs these tools on the PATH: xschem, Magic with the SKY130 technology, ngspice
-(with XSPICE and the Icarus shim for d_cosim), Icarus Verilog, Python 3 with numpy and
-pytest, and `signoff`, the sign-off command, which judges every row of the configurations in
+(with XSPICE and the Icarus shim for d_cosim), Icarus Verilog, OpenROAD with
+OpenROAD-flow-scripts in $FLOW_HOME, Python 3 with the packages of requirements.txt (numpy,
+pytest, spicelib, whose RawRead reads the ngspice raw files, and matplotlib for the
+datasheet's plots), and `signoff`, the sign-off command, which judges every row of the configurations in
 signoff/. `make layout-png` also needs KLayout's Python module. Only a run whose last line
 is `SIGNOFF PASS` is signed off. Until every part is built the run ends `SIGNOFF OPEN`, and
 signoff/pending lists what is open and why.
@@ -144,4 +196,16 @@ one cell's reset at a time and keep the line at mid-scale until that cell's cal_
   covers it.
 - doc/design_notes.rst: the design failures met while the cells were built and drawn, with
   cause and fix.
+- doc/datasheet.rst: pins, operating conditions, results with schematic, extracted and
+  model columns, and the main curves, generated by `make datasheet` from doc/datasheet.rst.in.
 - doc/grest_core_layout.png: the drawn core (`make layout-png`).
+
+## Model, logic and flow
+
+| Part | Source |
+| --- | --- |
+| Real-number model of the hold cell | model/grest_model.sv |
+| Model on the hold deck's sequence, and on many parts | model/grest_hold_tb.sv, model/grest_draws_tb.sv |
+| Model bench (block runs, parameter file, Icarus, hold deck) | grest/model_bench.py, benches/model_offset.sp, benches/model_hold.sp |
+| Logic testbench and reset test | logic/grest_ctrl_tb.sv, logic/grest_ctrl_reset_tb.sv, grest/logic.py |
+| OpenROAD flow of grest_ctrl | flow/run_flow.sh, flow/config.mk, flow/grest_ctrl.sdc |
