@@ -102,7 +102,7 @@ datasheet: $(RUN)/spec/values.csv $(SCHEMATIC_RUN)/spec/values.csv
 $(RUN)/spec/values.csv:
 	@echo "make datasheet: no sign-off run in $(RUN); run make signoff first"; exit 1
 
-$(SCHEMATIC_RUN)/spec/values.csv: all
+$(SCHEMATIC_RUN)/spec/values.csv: | all
 	signoff sim -j $(JOBS) --schematic --out $(SCHEMATIC_RUN) $(CONFIG) hold acquisition droop psrr stability current
 
 # Crossed corners of supply, temperature and process, outside CI; misses stand in signoff/pending
