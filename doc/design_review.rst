@@ -50,7 +50,7 @@ on the schematics), and anything not built yet stands in signoff/pending.
      - Comparator noise at most 0.1 mV rms as a .noise estimate, both terms in the budget, and
        drawn in the model's many-draw calibration.
      - comparator bench (row comparator_noise), and the model bench, which draws both terms in
-       1,000 parts (row model_held_error, 1.08 mV at worst in its first run at tt).
+       1,000 parts (row model_held_error, 1.08 mV at worst in the CI run).
    * - R5
      - At ff_hot the boosted gate reaches 2.68 V and Vgd exceeds vdd for a few ns at the
        start of a 0.2 to 0.7 V acquisition.
@@ -83,14 +83,14 @@ on the schematics), and anything not built yet stands in signoff/pending.
      - The hold bench reads the error at the end of a 10 us hold, and the model reports the
        error after a 64 us round at 85 C.
      - hold bench, and the model bench (row model_array_round, 1.05 mV at worst over 1,000
-       parts in its first run at tt).
+       parts in the CI run).
    * - R9
      - Near a code boundary a small model error changes the model's own code, which moves
        the worst held error by up to 0.75 mV.
      - moderate
      - The model is compared at the transistors' code, and its own search is reported apart.
      - model bench (row model_agreement, with model_code and code_distance printed apart;
-       both chose code 34 in its first run at tt).
+       both chose code 34 in the CI run).
    * - R10
      - 25 to 45 nA units mirrored 1:200 from the bias mismatch by a few percent, which at the
        31 to 32 carry gives a residual up to 1.35 mV at four sigma.
@@ -149,7 +149,7 @@ on the schematics), and anything not built yet stands in signoff/pending.
      - serious
      - The fault's first entry fails function_corners, where the held output follows the
        line. Its model entry fails model_transfer, whose hold parameters come from a block run
-       that starts at sample fall (296 mV against 2 mV at tt with the fault applied).
+       that starts at sample fall (296 mV against 2 mV at tt in the CI run).
      - faults check of signoff/grest.toml (fault_switch_on, fault_switch_on_model).
    * - R13
      - With grest_core listed in place of its leaves, the range and trim benches, which
@@ -173,7 +173,7 @@ on the schematics), and anything not built yet stands in signoff/pending.
      - The model carries k_line (v_line - v_sampled) and a first-order tail, fitted from a
        block run on the same netlist. The tail's cause is in doc/design_notes.rst (held error
        moved with the setpoint).
-     - model bench (row model_agreement, 0.029 mV in its first run at tt).
+     - model bench (row model_agreement, 0.029 mV in the CI run).
    * - R16
      - The silicon held-error stack leaves out layout coupling and the drift of a part
        calibrated cold and used hot, and no row sees the latter.
@@ -181,7 +181,7 @@ on the schematics), and anything not built yet stands in signoff/pending.
      - Coupling capped at 0.3 fF, drift taken into the budget below, and two rows hold the
        whole cell to 2 mV after calibrating at 0 C and holding at 85 C, and the reverse.
      - warmup bench (rows warmup_cold_hot, warmup_hot_cold), trim_drift, and the model bench
-       (row model_cold_hot, 1.48 mV at worst over 1,000 parts in its first run at tt).
+       (row model_cold_hot, 1.48 mV at worst over 1,000 parts in the CI run).
 
 Review of the first cut
 -----------------------
