@@ -117,6 +117,12 @@ Offset tables by one operating point a code
    carries each code on from the last. That took a sweep of both cal states to 53 s, and the
    mismatch runs leave the cal-high sweep out.
 
+Offset table of one row
+   The first offset deck kept its tables in the constants plot and wrote them with wrdata,
+   which writes as many rows as the plot's scale has points, here one. The model bench then
+   stopped on a table of the wrong shape, as it should. The sweeps now write from the DC plot,
+   whose scale is the code, and the preamplifier pair is written against a scale of its own.
+
 Comparator bench title
    The model bench writes its block runs from the project's benches, and stopped at the
    comparator bench, whose title line did not start with an asterisk. The title line now

@@ -19,8 +19,12 @@ from .waveform import MeasureError, check_vectors, crossings, report, value_at
 ROOT = Path(__file__).resolve().parent.parent
 SETPOINTS = (0.2, 0.325, 0.45, 0.575, 0.7)
 COLD, HOT = 0.0, 85.0
+# ten mismatch runs: each drawn sigma lies within -27% and +64% of its estimate at 90% confidence
 MISMATCH_SEEDS = range(1, 11)
 BOLTZMANN = 1.380649e-23
+
+# The block run gives the rejection at 1 MHz only. The model removes the supply's mean with this
+# first-order filter (16 kHz), so a DC supply change does not read as ripple.
 RIPPLE_NS = 10000.0
 
 # hold block run: read windows after each fall, in seconds
@@ -276,6 +280,7 @@ def run(folder, header, netlist, draws, jobs):
     rejection_db = rejection(read_raw(places["psrr"] / "psrr.raw"), "v(vdd)", "v(vout)", 1e6, 4e-6, 8)["rejection_db"]
     noise_uv = printed((places["comparator"] / "comparator.sp.log").read_text(), "noise_uv_rms")
     hold_pf = tables[0]["hold_pf"]
+    # kT/C at the run temperature, also for the 0 and 85 C sets (9% low at 85 C)
     ktc = math.sqrt(BOLTZMANN * (run_temperature + 273.15) / (hold_pf * 1e-12))
 
     items = [("setpoint_grid", SETPOINTS)]
@@ -353,6 +358,7 @@ def run(folder, header, netlist, draws, jobs):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--draws", type=int, default=1000)
+    # block runs at once, one thread each, beside signoff's own jobs
     parser.add_argument("--jobs", type=int, default=4)
     args = parser.parse_args(argv)
     inputs = signoff_inputs("model")

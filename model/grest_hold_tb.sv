@@ -100,6 +100,8 @@ module grest_hold_tb;
         end
         $fclose(file);
         for (int k = 0; k < refreshes; k++) begin
+            // a negative delay would wait for ever in Icarus and drop the requests after it
+            if (refresh_ns[k] < $realtime) $fatal(1, "grest_hold_tb: refresh request %0d at %.0f ns is already past", k, refresh_ns[k]);
             #(refresh_ns[k] - $realtime);
             @(negedge clk) refresh = 1'b1;
             #200;
