@@ -47,7 +47,8 @@ ci: all
 	cat signoff/pending
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run -j $(JOBS) $$config || exit 1; done
 
-# grest_core: LVS netlist from its leaves, layout drawn by Magic, extraction by signoff
+# Drawn blocks: grest_core's LVS netlist from its leaves, each block drawn by its own Magic script
+BLOCKS      := grest_core grest_comparator grest_trimdac
 CORE_LEAVES := grest_bootswitch grest_holdcap grest_buffer
 MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -57,17 +58,20 @@ build/lvs/grest_core.spice: $(CORE_LEAVES:%=build/xschem/%.spice) spice/grest_co
 	@mkdir -p build/lvs
 	cat $^ > $@
 
-layout: build/layout/grest_core.gds
+layout: $(BLOCKS:%=build/layout/%.gds)
 
-build/layout/grest_core.gds: layout/grest_core.tcl
+build/layout/%.gds: layout/%.tcl layout/procs.tcl
 	@mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/grest_core.tcl < /dev/null > magic.log 2>&1 || (tail -20 magic.log; exit 1)
-	@test -s $@ || (echo "$@: Magic wrote no layout"; tail -20 build/layout/magic.log; exit 1)
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl < /dev/null > $*.log 2>&1 || (tail -20 $*.log; exit 1)
+	@test -s $@ || (echo "$@: Magic wrote no layout"; tail -20 build/layout/$*.log; exit 1)
 
-extract: layout lvs
+extract: layout lvs netlists
 	signoff extract signoff/grest_core.toml grest_core
+	signoff extract signoff/grest_comparator.toml grest_comparator
+	signoff extract signoff/grest_trimdac.toml grest_trimdac
 
-# Picture of the drawn core for the documents, by KLayout's Python module
+# Pictures of the drawn blocks for the documents, by KLayout's Python module
 PYTHON_EXE ?= python3
 define LAYOUT_PNG
 import os, sys
@@ -83,9 +87,9 @@ view.save_image(sys.argv[2], 900, 860)
 endef
 export LAYOUT_PNG
 
-layout-png: doc/grest_core_layout.png
+layout-png: $(BLOCKS:%=doc/%_layout.png)
 
-doc/grest_core_layout.png: build/layout/grest_core.gds
+doc/%_layout.png: build/layout/%.gds
 	$(PYTHON_EXE) -c "$$LAYOUT_PNG" $< $@
 
 # Real-number model: block runs at tt, the model in Icarus, agreement with the hold deck

@@ -14,6 +14,11 @@ xcore vin vhold vout sample ibias vbn vbp trima trimb vdd 0 grest_core
 cload vout 0 0.5p
 xtrim d5 d4 d3 d2 d1 d0 enable trima trimb vbn vbp vdd 0 grest_trimdac
 
+* routes of grest_cell on the first-stage nodes and the output
+ctrimaroute trima 0 9f
+ctrimbroute trimb 0 9f
+cvoutroute vout 0 18f
+
 * sample low and code 32 through kit buffers
 vlow low 0 0
 vhigh high 0 {vdd}

@@ -62,6 +62,14 @@ Noise estimate at the balance point
    there. The estimate now adds the preamplifier's output noise, referred to its input, and the
    white noise of the latch pair biased in its integration phase over 1/(2 t_int).
 
+Noise margin at the low-R corner
+   At ff_hot the preamplifier's gain was only 4.2, because its res_high_po loads are lowest
+   there, so the latch's share of the .noise estimate (69 uV) was as large as the
+   preamplifier's (70 uV), and the total was 98.4 uV. The loads are now 100 um long (about
+   80 kohm at tt), which lifts the gain to 5.5 at ff_hot and moves the preamplifier's pole to
+   48 to 71 ns. The comparator bench gives 52.6, 44.5 and 72.0 uV at tt, ss_cold and ff_hot
+   with the comparator extracted, against the project's 90 uV.
+
 Benches and logic
 -----------------
 
@@ -261,6 +269,44 @@ Snake resistor came out short
    the straight parts by 0.248 um a turn, which holds in 10 and 12 turns, and the resistor is
    drawn in 10.
 
+Comparator kick through strobeb
+   The first drawing of grest_comparator left 530 uV of kick at the decision (comparator
+   bench, against 100 uV). strobeb ran past the preamplifier's tail and bias nodes, and the
+   enb tracks lay beside it, so each strobe reached vbp, which the comparator shares with the
+   buffer. strobeb now runs on metal 4 along the block's left edge and up the axis, with the
+   strobe inverter outermost, and the kick is 1 to 14 uV.
+
+Comparator offset from one coupling
+   strobeb ran along la's gate track only, which gave la 0.18 fF more coupling to it than lb
+   and a systematic offset of -0.75 mV at ff_hot. strobeb now runs between la and lb in both
+   latch rows, with vdd tracks outside them. The offset without mismatch is 0.03 to 0.26 mV,
+   and la and lb carry 13.58 and 13.37 fF. A long pb riser also put 0.5 fF onto cn until
+   grounded lines were drawn beside cp and cn.
+
+Snake loss depends on the segment
+   The core's correction of 0.248 um a turn left the comparator's 100 um loads, drawn in
+   10.3 um segments, at 99.21 um, because the loss there is 0.332 um a turn. Each script now
+   carries the figure for its own segment length.
+
+n-tap reach in the unit array
+   With taps on its ring only, the middle of the trim DAC's 31-column unit array lay more
+   than 15 um from an n-tap, which Magic flags (LU.3). Every row of units now has an n-tap
+   strip at both ends.
+
+Rows stacked without a gap
+   Rows of the trim DAC stacked at the 0.5 um track pitch put the last source-track via of
+   one row against the first gate-track via of the next and shorted rdiode to vdd. The rows
+   are now 0.5 um apart, and the DAC's two columns became one, which also took its area from
+   14,636 to 11,638 um2.
+
+Step fell 2 to 3% once drawn
+   The replica pair is drawn as a 2x2 centroid in 5 um fingers and its loads in 6 um
+   fingers, and the kit's lvt models give those fingers other parameters than the single
+   W = 20 and 24 um devices of the schematic. On the DAC alone at ff_hot and 0 C, splitting
+   the pair moved the step by -2.4% and splitting the loads by -0.85%, and trim_range_high fell
+   to 21.55 mV. The schematic now draws the fingers, and MDROP at W = 2.08 um puts the step
+   back, with trim_range_high at 22.06 mV at ff_hot (trim bench, DAC extracted).
+
 Trim DAC
 --------
 
@@ -358,6 +404,48 @@ Phase margin read past 180 deg
    crossover, and the bench printed a margin of 316 deg, which passed, for a follower that
    oscillates rail to rail. The margin is now taken into -180 to 180 deg, which leaves the
    clean figures as they were and gives -44 deg for the fault.
+
+Warm-up drift
+-------------
+
+The warm-up bench's worst part (tt, mismatch sample 4) calibrates to code 27 at 0 C and then
+holds 0.7 V, its worst setpoint, 1.10 mV low at 85 C. We split it with two short decks run
+under `signoff sim` at tt, samples 1 to 4, on the extracted core with the trim DAC and
+comparator as schematics (before either was drawn). They are not kept. The decks keep
+grest_cell's instance order, and ngspice printed the same threshold, capacitance and
+resistance draws for every device as in the warm-up bench's own decks, so they see the same
+part. One deck takes operating points with the trim forced and vhold driven, at 0 and 85 C.
+The other repeats the last calibration sample and one hold at 0.45 V and 0.7 V with the code
+forced, and finds the comparator's trip point in each swap state.
+
+=================================================  =====  =====  ======
+Part of the error at 0.7 V, sample 4 (mV)           0 C    85 C   change
+=================================================  =====  =====  ======
+Buffer at code 32, with the DAC's mean current       3.83   3.61   -0.22
+DAC output at code 32                                0.24  -0.20   -0.44
+DAC correction, code 27 less code 32                -3.51  -3.56   -0.04
+Switch pedestal and tail at 0.45 V                  -0.78  -0.69   +0.09
+Change from 0.45 to 0.7 V                           -0.35  -0.27   +0.08
+Held error at 0.7 V                                 -0.57  -1.10   -0.53
+=================================================  =====  =====  ======
+
+The parts add up to the warm-up bench's figure within 0.4 uV. The comparator's residual is
+0.2 uV at 0 C and 1.9 uV at 85 C, and it only matters through the code found at 0 C. Half of
+the 1.10 mV is there already at 0 C: code 27 leaves -0.33 mV in the calibration state, where
+code 28 would leave +0.34 mV, and the hold's pedestal is 0.06 mV more negative than at the
+calibration strobe.
+
+The drift itself is mostly the DAC's zero point. The step follows the pair's gm (0.704 to
+0.713 mV), so the correction at code 27 moves only 0.04 mV, but the DAC's own output at
+code 32, from which every correction is counted, moves 0.44 mV. At code 32 side A carries
+one unit more than side B, and trimb sits 30 to 34 mV below trima, so side B's splitter
+passes more than its share. As the splitters lose about 60 mV of headroom from 0 to 85 C,
+side B's extra share grows from 15 to 46 nA and outweighs side A's extra unit, and the net
+current at code 32 turns from +21 to -15 nA. The trim bench's drift row counts corrections
+from code 32, so it can't see this. The buffer's own part moves only -0.01 to -0.22 mV over
+samples 1 to 4, whatever the sign of their offsets, so it is not the drift of the pair's
+random offset. Samples 1 to 4 split the same way (DAC zero point -0.35 to -0.50 mV). The
+array's recalibration mode takes the drift back, and no row changes.
 
 Crossed corners
 ---------------

@@ -377,10 +377,10 @@ N 2320 -400 2480 -400 {lab=ps}
 N 2160 -400 2160 -370 {lab=ps}
 N 2480 -400 2480 -370 {lab=ps}
 C {devices/lab_wire.sym} 2320 -400 0 0 {name=l39 lab=ps}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2140 -340 0 0 {name=M17
-W=32
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2140 -340 0 0 {name=M17a
+W=16
 L=1
-nf=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -391,12 +391,13 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 2160 -340 0 1 {name=l40 lab=vdd}
-T {32 um2 for 2.7 mV pair
-sigma, weak inversion} 1880 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 -340 0 1 {name=M18
-W=32
+T {32 um2 a side for 2.7 mV
+pair sigma, weak inversion,
+halves in common centroid} 1880 -400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 -340 0 1 {name=M18a
+W=16
 L=1
-nf=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -458,18 +459,20 @@ N 1820 -150 1980 -150 {lab=pa}
 N 1820 -150 1820 -130 {lab=pa}
 N 2100 -150 2100 270 {lab=pa}
 N 2100 270 2120 270 {lab=pa}
-C {sky130_fd_pr/res_high_po.sym} 1980 -100 0 0 {name=R1 W=0.35 L=75 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1980 -100 0 0 {name=R1 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
 N 1960 -100 1960 -70 {lab=vss}
 N 1960 -70 1980 -70 {lab=vss}
 C {devices/lab_pin.sym} 1980 -70 0 1 {name=l49 lab=vss}
-T {60 kohm, 0.3 V at 5 uA
-leaves the cascode in
-saturation} 1900 -40 0 0 0.2 0.2 {}
+T {80 kohm for gain against
+the latch noise, 0.4 V at
+5 uA leaves the cascode
+0.25 V at ff_hot} 1900 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 -100 0 0 {name=C1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -70 0 1 {name=l50 lab=vss}
-T {530 fF, a 30 ns pole
-limits the noise and
-settles in the 200 ns wait} 1700 0 0 0 0.2 0.2 {}
+T {530 fF, with 80 kohm a
+50 to 70 ns pole that limits
+the noise and settles before
+the strobe} 1700 0 0 0 0.2 0.2 {}
 N 2480 -190 2480 -150 {lab=pb}
 N 2480 -150 2540 -150 {lab=pb}
 C {devices/lab_wire.sym} 2480 -150 0 0 {name=l51 lab=pb}
@@ -479,7 +482,7 @@ N 2660 -150 2820 -150 {lab=pb}
 N 2820 -150 2820 -130 {lab=pb}
 N 2540 -150 2540 270 {lab=pb}
 N 2540 270 2520 270 {lab=pb}
-C {sky130_fd_pr/res_high_po.sym} 2660 -100 0 1 {name=R2 W=0.35 L=75 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2660 -100 0 1 {name=R2 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
 N 2680 -100 2680 -70 {lab=vss}
 N 2680 -70 2660 -70 {lab=vss}
 C {devices/lab_pin.sym} 2660 -70 0 0 {name=l52 lab=vss}
@@ -487,8 +490,8 @@ T {matched to R1} 2580 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2820 -100 0 1 {name=C2 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 -70 0 1 {name=l53 lab=vss}
 T {matched to C1} 2760 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 150 0 0 {name=M19
-W=2
+C {sky130_fd_pr/pfet_01v8.sym} 2300 150 0 0 {name=M19a
+W=1
 L=0.15
 nf=1
 mult=1
@@ -503,9 +506,9 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 2320 120 0 1 {name=l54 lab=vdd}
 C {devices/lab_pin.sym} 2320 150 0 1 {name=l55 lab=vdd}
 C {devices/lab_pin.sym} 2280 150 0 0 {name=l56 lab=strobeb}
-T {latch tail, slow
-enough to integrate
-for 1 ns at ff_hot} 2110 100 0 0 0.2 0.2 {}
+T {latch tail, 2 um in two
+halves, slow enough to
+integrate for 1 ns at ff_hot} 2110 100 0 0 0.2 0.2 {}
 N 2320 180 2320 210 {lab=st}
 N 2160 210 2320 210 {lab=st}
 N 2320 210 2480 210 {lab=st}
@@ -1039,28 +1042,59 @@ the logic input} 5120 530 0 0 0.2 0.2 {}
 N 5020 480 5020 500 {lab=out}
 N 5020 500 5020 520 {lab=out}
 N 5020 500 5200 500 {lab=out}
-T {estimated wire loads} 1600 700 0 0 0.3 0.3 {}
-C {devices/capa.sym} 1620 800 0 0 {name=C3 m=1 value=3f}
-C {devices/lab_pin.sym} 1620 770 0 0 {name=l128 lab=cp}
-C {devices/lab_pin.sym} 1620 830 0 0 {name=l129 lab=vss}
-C {devices/capa.sym} 1780 800 0 0 {name=C4 m=1 value=3f}
-C {devices/lab_pin.sym} 1780 770 0 0 {name=l130 lab=cn}
-C {devices/lab_pin.sym} 1780 830 0 0 {name=l131 lab=vss}
-C {devices/capa.sym} 1940 800 0 0 {name=C5 m=1 value=5f}
-C {devices/lab_pin.sym} 1940 770 0 0 {name=l132 lab=pa}
-C {devices/lab_pin.sym} 1940 830 0 0 {name=l133 lab=vss}
-C {devices/capa.sym} 2100 800 0 0 {name=C6 m=1 value=5f}
-C {devices/lab_pin.sym} 2100 770 0 0 {name=l134 lab=pb}
-C {devices/lab_pin.sym} 2100 830 0 0 {name=l135 lab=vss}
-C {devices/capa.sym} 2260 800 0 0 {name=C7 m=1 value=2f}
-C {devices/lab_pin.sym} 2260 770 0 0 {name=l136 lab=x1}
-C {devices/lab_pin.sym} 2260 830 0 0 {name=l137 lab=vss}
-C {devices/capa.sym} 2420 800 0 0 {name=C8 m=1 value=2f}
-C {devices/lab_pin.sym} 2420 770 0 0 {name=l138 lab=x2}
-C {devices/lab_pin.sym} 2420 830 0 0 {name=l139 lab=vss}
-C {devices/capa.sym} 2580 800 0 0 {name=C9 m=1 value=2f}
-C {devices/lab_pin.sym} 2580 770 0 0 {name=l140 lab=la}
-C {devices/lab_pin.sym} 2580 830 0 0 {name=l141 lab=vss}
-C {devices/capa.sym} 2740 800 0 0 {name=C10 m=1 value=2f}
-C {devices/lab_pin.sym} 2740 770 0 0 {name=l142 lab=lb}
-C {devices/lab_pin.sym} 2740 830 0 0 {name=l143 lab=vss}
+T {second halves of the pair and the latch tail} 1900 -1160 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2140 -1000 0 0 {name=M17b
+W=16
+L=1
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -1000 0 0 {name=l128 lab=cp}
+C {devices/lab_pin.sym} 2160 -1030 0 1 {name=l129 lab=ps}
+C {devices/lab_pin.sym} 2160 -970 0 1 {name=l130 lab=da}
+C {devices/lab_pin.sym} 2160 -1000 0 1 {name=l131 lab=vdd}
+T {diagonal to M17a} 2200 -1060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 -1000 0 1 {name=M18b
+W=16
+L=1
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 2520 -1000 0 1 {name=l132 lab=cn}
+C {devices/lab_pin.sym} 2480 -1030 0 0 {name=l133 lab=ps}
+C {devices/lab_pin.sym} 2480 -970 0 0 {name=l134 lab=db}
+C {devices/lab_pin.sym} 2480 -1000 0 0 {name=l135 lab=vdd}
+T {diagonal to M18a} 2580 -1060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 -1000 0 0 {name=M19b
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2780 -1000 0 0 {name=l136 lab=strobeb}
+C {devices/lab_pin.sym} 2820 -1030 0 1 {name=l137 lab=vdd}
+C {devices/lab_pin.sym} 2820 -970 0 1 {name=l138 lab=st}
+C {devices/lab_pin.sym} 2820 -1000 0 1 {name=l139 lab=vdd}
+T {mirror of M19a across
+the latch's axis} 2900 -1030 0 0 0.2 0.2 {}

@@ -20,7 +20,7 @@ C {devices/iopin.sym} -400 -160 0 0 {name=p12 lab=vdd}
 C {devices/iopin.sym} -400 -120 0 0 {name=p13 lab=vss}
 T {replica offset} -400 -20 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 0 0 0 {name=MDROP
-W=2
+W=2.08
 L=1
 nf=1
 mult=1
@@ -37,7 +37,8 @@ C {devices/lab_pin.sym} 80 0 0 0 {name=l2 lab=vbp}
 C {devices/lab_pin.sym} 120 -30 0 1 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 120 0 0 1 {name=l4 lab=vdd}
 T {a quarter of the bias mirror by width,
-3.3 uA at tt, through RDELTA} 160 -20 0 0 0.2 0.2 {}
+4% more to centre the step on the
+drawn replica fingers, through RDELTA} 160 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 540 0 0 0 {name=RDELTA[11:0] W=0.69 L=0.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 540 -30 0 0 {name=l5 lab=ghigh,rd[10:0]}
 C {devices/lab_pin.sym} 540 30 0 0 {name=l6 lab=rd[10:0],glow}
@@ -90,8 +91,8 @@ C {devices/lab_pin.sym} 80 260 0 0 {name=l13 lab=vbp}
 C {devices/lab_pin.sym} 120 230 0 1 {name=l14 lab=vdd}
 C {devices/lab_pin.sym} 120 260 0 1 {name=l15 lab=vdd}
 T {half bias unit, 5 uA} 160 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 540 260 0 0 {name=MRA
-W=20
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 540 260 0 0 {name=MRA[3:0]
+W=5
 L=2
 nf=1
 mult=1
@@ -111,9 +112,11 @@ T {W/L 10 against 26 in the main pair at
 the same current, so its gm falls a
 little faster with temperature and
 cancels the drop's remaining rise.
-40 um2, for a 2.4 mV pair sigma} 600 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 260 0 0 {name=MRB
-W=20
+40 um2, for a 2.4 mV pair sigma. Four
+fingers a side, as drawn in the 2x2
+common centroid} 600 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 260 0 0 {name=MRB[3:0]
+W=5
 L=2
 nf=1
 mult=1
@@ -130,8 +133,8 @@ C {devices/lab_pin.sym} 960 260 0 0 {name=l21 lab=glow}
 C {devices/lab_pin.sym} 1000 230 0 1 {name=l22 lab=rtail}
 C {devices/lab_pin.sym} 1000 260 0 1 {name=l23 lab=vdd}
 T {lower gate, takes the extra current} 1040 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1420 260 0 0 {name=MRLOADA
-W=24
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1420 260 0 0 {name=MRLOADA[3:0]
+W=6
 L=3
 nf=1
 mult=1
@@ -148,9 +151,10 @@ C {devices/lab_pin.sym} 1400 260 0 0 {name=l25 lab=rdiode}
 C {devices/lab_pin.sym} 1440 290 0 1 {name=l26 lab=vss}
 C {devices/lab_pin.sym} 1440 260 0 1 {name=l27 lab=vss}
 T {W/L of the buffer's MLOADA at four
-times its area, for matching} 1480 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1860 260 0 0 {name=MRLOADB
-W=24
+times its area, for matching, in four
+fingers as drawn} 1480 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1860 260 0 0 {name=MRLOADB[3:0]
+W=6
 L=3
 nf=1
 mult=1
@@ -1017,24 +1021,9 @@ C {devices/lab_pin.sym} 2280 2860 0 0 {name=l342 lab=vunit}
 C {devices/lab_pin.sym} 2320 2830 0 1 {name=l343 lab=vdd}
 C {devices/lab_pin.sym} 2320 2860 0 1 {name=l344 lab=vdd}
 T {32 units} 2360 2840 0 0 0.2 0.2 {}
-T {wire loads} -400 3100 0 0 0.3 0.3 {}
-C {devices/capa.sym} 100 3120 0 0 {name=CWVUNIT m=1 value=20f}
-C {devices/lab_pin.sym} 100 3090 0 0 {name=l345 lab=vunit}
-C {devices/lab_pin.sym} 100 3150 0 0 {name=l346 lab=vss}
-T {estimate} 130 3110 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 3120 0 0 {name=CWSUMA m=1 value=10f}
-C {devices/lab_pin.sym} 300 3090 0 0 {name=l347 lab=suma}
-C {devices/lab_pin.sym} 300 3150 0 0 {name=l348 lab=vss}
-T {estimate} 330 3110 0 0 0.2 0.2 {}
-C {devices/capa.sym} 500 3120 0 0 {name=CWSUMB m=1 value=10f}
-C {devices/lab_pin.sym} 500 3090 0 0 {name=l349 lab=sumb}
-C {devices/lab_pin.sym} 500 3150 0 0 {name=l350 lab=vss}
-T {estimate} 530 3110 0 0 0.2 0.2 {}
-C {devices/capa.sym} 700 3120 0 0 {name=CWTRIMA m=1 value=5f}
-C {devices/lab_pin.sym} 700 3090 0 0 {name=l351 lab=trima}
-C {devices/lab_pin.sym} 700 3150 0 0 {name=l352 lab=vss}
-T {estimate} 730 3110 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 3120 0 0 {name=CWTRIMB m=1 value=5f}
-C {devices/lab_pin.sym} 900 3090 0 0 {name=l353 lab=trimb}
-C {devices/lab_pin.sym} 900 3150 0 0 {name=l354 lab=vss}
-T {estimate} 930 3110 0 0 0.2 0.2 {}
+T {layout} -400 3100 0 0 0.3 0.3 {}
+T {The replica pair and its loads are drawn as halves of two
+fingers in a 2x2 common centroid. The layout adds shorted
+dummies (a ring around the unit array, two spare units inside
+it, the ends of the replica rows and one segment at each end
+of RDELTA), which LVS drops} -400 3140 0 0 0.2 0.2 {}
