@@ -178,6 +178,18 @@ Hold parameters fitted from one block run
    volt. The model then agrees with the hold deck within 0.029 mV on the worst held error
    (0.378 against 0.349 mV), at the code that both searches chose (34).
 
+Droop window took in the next setpoint
+   The hold block run's droop window ran to 5.4 us after each fall, but the line moves to the
+   next setpoint at 5.2 us. With the comparator drawn, vin and vout couple by about 5 fF inside
+   it (2.9 fF between the two input wires, the rest through the swap nodes), so that move kicks
+   vout by up to 0.4 mV for about 50 ns, and the droop slopes read up to 180 uV/us. The fit
+   then put the tail at 2.4 us and the line's coupling at 611 ppm, and the model missed the
+   hold deck by 0.47 mV at tt. The window now ends at 5.1 us, and each droop is taken with
+   what is left of the tail removed, in three rounds with the tail fit. On the same block run
+   the fit gives a coupling of 81 ppm, a tail of -0.56 mV/V at 880 ns and 3.0 uV rms, as with
+   the comparator's schematic. A unit test puts a kick at every move and holds the fit to its
+   known droop and coupling.
+
 Buffer
 ------
 
@@ -307,6 +319,13 @@ Step fell 2 to 3% once drawn
    to 21.55 mV. The schematic now draws the fingers, and MDROP at W = 2.08 um puts the step
    back, with trim_range_high at 22.06 mV at ff_hot (trim bench, DAC extracted).
 
+vbp route to ground cost 3 dB at 10 MHz
+   With every block extracted, grest_cell's route estimates took over the wiring between the
+   blocks. The first estimate put the 24 fF of the vbp route (core to DAC and comparator) to
+   vss, and the psrr bench at tt fell from 33.1 to 30.2 dB at 10 MHz, because a bias gate held
+   to ground lets the supply ripple through the Vsg of every PMOS source on vbp. The vbp route
+   runs over the vdd rail instead, and its estimate is to vdd.
+
 Trim DAC
 --------
 
@@ -380,6 +399,21 @@ Step follows the poly sheet resistance (open)
    unmet after three recorded attempts. A bias current referred to the same poly would narrow
    the spread (a trial with the bias scaled as 1/R gave 0.752 to 0.801 mV), but the bias comes
    from outside the cell.
+
+Carry error of the drawn DAC (open)
+   With the DAC extracted, trim_carry reads -0.153 step at tt, 0 C and sample 2, against
+   -0.15 (trim bench, signoff/grest.toml with every block extracted). The schematic's sample
+   set reads -0.137 at worst, and the two are different draws. The step from code 31 to 32
+   trades bit 5's 32 units for the 31 units of bits 0 to 4, so its spread is sqrt(63) times a
+   unit's. An operating point of 200 separate units at tt gives 0.85% a unit (pfet_01v8
+   0.84/20 at 170 nA), which is 0.067 step for the carry, so the row's 0.15 step sits at 2.2
+   sigma and not at the four sigma the plan sized for. In strong inversion at a fixed current
+   the spread falls only with the channel length, and L = 20 um is the kit's longest bin. Two
+   units in series halve it (0.46% in the same run) but need 0.16 V more Vsg, and at ss_cold,
+   where vunit sits at 0.30 V, that turns off the cascode below the reference. Two in series
+   at twice the width keep the overdrive but take four times the area and four times the gate
+   capacitance on vunit, and twice the unit current takes 14 uA of the 100 uA budget. The row
+   stays open in signoff/pending.
 
 Quarter-step shift for calibration
    Both searches keep a bit while vout is below vin, so each truncates, and the rounded average

@@ -6,10 +6,12 @@ through it (headroom at the worst corner, leakage, stability, the logic's sequen
 the CPU time of the longest run), and each fault that could be shown with its failing case
 was fixed in the plan. A second reading of the plan and the specification added the cases
 C1 to C5, and a reading of the plan for the drawn core, the model and the logic added R12 to
-R16. The table keeps the result. Rows, benches and figures named here are in
-signoff/grest.toml (the whole cell, with the core extracted from its layout),
-signoff/grest_core.toml (the drawn core alone) and signoff/grest_leaves.toml (device margins
-on the schematics), and anything not built yet stands in signoff/pending.
+R16. A reading of the plan for the drawn comparator and trim DAC, the array and its
+recalibration mode added R17 to R22. The table keeps the result. Rows, benches and figures
+named here are in signoff/grest.toml (the whole cell, with every analog block extracted from
+its layout), signoff/grest_core.toml, signoff/grest_comparator.toml and
+signoff/grest_trimdac.toml (each drawn block alone) and signoff/grest_leaves.toml (device
+margins on the schematics), and anything not built yet stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -182,6 +184,41 @@ on the schematics), and anything not built yet stands in signoff/pending.
        whole cell to 2 mV after calibrating at 0 C and holding at 85 C, and the reverse.
      - warmup bench (rows warmup_cold_hot, warmup_hot_cold), trim_drift, and the model bench
        (row model_cold_hot, 1.48 mV at worst over 1,000 parts in the CI run).
+   * - R17
+     - The array sequencer's slot is shorter than grest_ctrl's sample window, so a slot that
+       counts seven cycles moves the line while the cell still samples.
+     - serious
+     - Ten-cycle slot, and the sequencer waits for the cell's sample to rise and fall.
+     - later work (the array), listed in signoff/pending.
+   * - R18
+     - A recalibrated cell holds mid-scale until its next slot, up to a whole round.
+     - serious
+     - The cell gets its own slot at its setpoint as soon as its cal_done rises.
+     - later work (the array), listed in signoff/pending.
+   * - R19
+     - Recalibrating the whole array back to back stretches a cell's refresh interval to
+       about 430 us.
+     - serious
+     - At most one recalibration a round, the rest queued (71 us at most).
+     - later work (the array), listed in signoff/pending.
+   * - R20
+     - Four right decisions at +/-0.5 mV fail good comparators (3 mV offset sigma) and pass a
+       0.4 mV shift that keeps its sign across the swap.
+     - serious
+     - The drawn comparator's row finds the trip point in each swap state and holds half
+       their sum within 0.1 mV at 0 and 85 C over mismatch samples, with half their
+       difference reported.
+     - signoff/grest_comparator.toml (rows residual_offset and swapped_offset, extracted).
+   * - R21
+     - The array bench with three cells cannot run in 10 minutes.
+     - moderate
+     - A 15-minute budget, tt in CI, the other corners from a make target.
+     - later work (the array), listed in signoff/pending.
+   * - R22
+     - An 8-bit DAC code spread evenly over 0.2 to 0.7 V misses the 64 drive levels.
+     - moderate
+     - One LSB of 0.5 V / 252, so level n is code 4n and mid-scale is code 126.
+     - later work (the array), listed in signoff/pending.
 
 Review of the first cut
 -----------------------

@@ -29,7 +29,7 @@ RIPPLE_NS = 10000.0
 
 # hold block run: read windows after each fall, in seconds
 TAIL_START, TAIL_END, LINE_STEP = 150e-9, 2.4e-6, 2.5e-6
-DROOP_START, DROOP_END = 3.5e-6, 5.4e-6
+DROOP_START, DROOP_END = 3.5e-6, 5.1e-6
 TAU_GRID = np.geomspace(30e-9, 3e-6, 61)
 
 
@@ -162,35 +162,39 @@ def fit_hold(vectors):
             "far": value_at(time, dac, fall + DROOP_START),
         })
 
-    # droop from the slope late in each hold, averaged per setpoint
-    for hold in holds:
-        window = (time >= hold["fall"] + DROOP_START) & (time <= hold["fall"] + DROOP_END)
-        if np.count_nonzero(window) < 5:
-            raise MeasureError("too few time points in a droop window")
-        hold["droop"] = np.polyfit(time[window], vout[window], 1)[0]
-    droop = np.array([np.mean([h["droop"] for h in holds if h["place"] == k]) for k in range(len(SETPOINTS))])
-
-    # tail: error = E(setpoint) + carry * step + tail * step * exp(-t / tau), tau by grid search
+    # droop from the slope late in each hold, less what is left of the tail, and the tail with the
+    # droop taken out: three rounds, starting from no tail
     moments = np.linspace(TAIL_START, TAIL_END, 40)
-    rows, errors = [], []
-    for hold in holds:
-        for moment in moments:
-            errors.append(value_at(time, vout, hold["fall"] + moment) - hold["setpoint"] - droop[hold["place"]] * moment)
-            rows.append((hold, moment))
-    errors = np.array(errors)
-    best = None
-    for tau in TAU_GRID:
-        design = np.zeros((len(rows), len(SETPOINTS) + 2))
-        for row, (hold, moment) in enumerate(rows):
-            design[row, hold["place"]] = 1.0
-            design[row, -2] = hold["step"]
-            design[row, -1] = hold["step"] * math.exp(-moment / tau)
-        solution, *_ = np.linalg.lstsq(design, errors, rcond=None)
-        residual = float(np.sum((design @ solution - errors) ** 2))
-        if best is None or residual < best[0]:
-            best = (residual, tau, solution)
-    residual, tau, solution = best
-    error, carry, tail = solution[:len(SETPOINTS)], solution[-2], solution[-1]
+    tail, tau = 0.0, TAU_GRID[0]
+    for _ in range(3):
+        for hold in holds:
+            window = (time >= hold["fall"] + DROOP_START) & (time <= hold["fall"] + DROOP_END)
+            if np.count_nonzero(window) < 5:
+                raise MeasureError("too few time points in a droop window")
+            left = tail * hold["step"] * np.exp(-(time[window] - hold["fall"]) / tau)
+            hold["droop"] = np.polyfit(time[window], vout[window] - left, 1)[0]
+        droop = np.array([np.mean([h["droop"] for h in holds if h["place"] == k]) for k in range(len(SETPOINTS))])
+
+        # tail: error = E(setpoint) + carry * step + tail * step * exp(-t / tau), tau by grid search
+        rows, errors = [], []
+        for hold in holds:
+            for moment in moments:
+                errors.append(value_at(time, vout, hold["fall"] + moment) - hold["setpoint"] - droop[hold["place"]] * moment)
+                rows.append((hold, moment))
+        errors = np.array(errors)
+        best = None
+        for candidate in TAU_GRID:
+            design = np.zeros((len(rows), len(SETPOINTS) + 2))
+            for row, (hold, moment) in enumerate(rows):
+                design[row, hold["place"]] = 1.0
+                design[row, -2] = hold["step"]
+                design[row, -1] = hold["step"] * math.exp(-moment / candidate)
+            solution, *_ = np.linalg.lstsq(design, errors, rcond=None)
+            residual = float(np.sum((design @ solution - errors) ** 2))
+            if best is None or residual < best[0]:
+                best = (residual, candidate, solution)
+        residual, tau, solution = best
+        error, carry, tail = solution[:len(SETPOINTS)], solution[-2], solution[-1]
 
     # line coupling from the move 2.5 us after the fall, less droop and tail
     couplings = []

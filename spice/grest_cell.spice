@@ -15,5 +15,6 @@ cvoutroute vout vss 18f
 ctrimaroute trima vss 9f
 ctrimbroute trimb vss 9f
 cvbnroute vbn vss 10f
-cvbproute vbp vss 24f
+* vbp runs over the vdd rail, so a supply ripple leaves the PMOS sources' Vsg alone
+cvbproute vbp vdd 24f
 .ends grest_cell

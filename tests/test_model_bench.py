@@ -117,6 +117,18 @@ def test_hold_fit_recovers_known_parameters():
     assert fit["droop"] == pytest.approx(KNOWN["droop"], rel=0.01)
 
 
+def test_hold_fit_reads_droop_before_the_next_setpoint():
+    # the line moves to the next setpoint 5.2 us after each fall and kicks vout for 50 ns
+    vectors = synthetic_hold(KNOWN)
+    time, vout = vectors["time"], vectors["v(vout)"]
+    for index in range(len(SEQUENCE) - 1):
+        move = 4e-6 + 6e-6 * (index + 1) - 0.3e-6
+        vout[(time >= move) & (time < move + 50e-9)] += 0.4e-3
+    fit = model_bench.fit_hold(vectors)
+    assert fit["droop"] == pytest.approx(KNOWN["droop"], rel=0.01)
+    assert fit["k_line"] == pytest.approx(KNOWN["k_line"], rel=0.02)
+
+
 def test_hold_fit_keeps_the_signs():
     flipped = dict(KNOWN, carry=-KNOWN["carry"], tail=-KNOWN["tail"], k_line=-KNOWN["k_line"])
     fit = model_bench.fit_hold(synthetic_hold(flipped))

@@ -27,15 +27,16 @@ a 0.2 to 0.7 V setpoint.
 ## Results
 
 The figures below come from ngspice in two runs of the same configuration,
-signoff/grest.toml. The extracted columns are the CI run of `signoff run`, where grest_core
-(switch, hold capacitor and buffer) is simulated as extracted from its layout and the trim DAC
-and comparator as schematics. The schematic columns are `signoff sim --schematic` of the same
+signoff/grest.toml. The extracted columns are the CI run of `signoff run`, where every analog
+block (grest_core with the switch, hold capacitor and buffer, grest_comparator and
+grest_trimdac) is simulated as extracted from its layout. Only the routes of grest_cell
+between the blocks and the kit buffers on the logic pins are estimates. The schematic columns are `signoff sim --schematic` of the same
 benches on the same commit. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C)
 and ff_hot (1.98 V, 85 C, low R and C). A mismatch sample draws other values in the flat
 extracted netlist than in the schematic, so the sample figures of the two columns are two
 sets of draws. The model column is the real-number model on the hold deck's own sequence at
 tt, from the model bench of the same CI run, with its tables taken from block runs on the
-extracted core.
+extracted blocks.
 
 | Figure | Limit | tt sch | tt ext | tt model | ss_cold sch | ss_cold ext | ff_hot sch | ff_hot ext | Bench |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -51,7 +52,7 @@ extracted core.
 | Buffer phase margin, 0.5 pF | 60 deg | 81.1 | 80.6 | | 83.9 | 83.4 | 77.5 | 77.0 | stability |
 | Supply current, refresh every 10 us | 100 uA | 79.2 | 79.1 | | | | | | current |
 
-The project's own rows, from the same CI run (extracted core):
+The project's own rows, from the same CI run (every block extracted):
 
 | Figure | Limit | Result | Bench |
 | --- | --- | --- | --- |
@@ -119,10 +120,12 @@ signoff/pending with their causes (doc/design_notes.rst, crossed corners).
 | Supply current at typical | signoff/grest.toml | current: supply_current |
 | Buffer stability, every bias derived from the 10 uA input (power-up in every hold run) | signoff/grest.toml | stability, hold |
 | Drawn core: DRC, LVS, common-centroid pair | signoff/grest_core.toml | layout checks, fault_layout_pair |
+| Drawn comparator: DRC, LVS, residual offset after the swap at 0 and 85 C | signoff/grest_comparator.toml | layout checks, comparator_offset: residual_offset, swapped_offset |
+| Drawn trim DAC: DRC, LVS, monotonic at 0 and 85 C | signoff/grest_trimdac.toml | layout checks, trimdac_monotonic: monotonic, fault_dac_unit |
 | Model agreement, 64-level transfer, many draws, array round, cold to hot | signoff/grest.toml | model: model_agreement, model_transfer, model_held_error, model_array_round, model_cold_hot |
 | Logic testbench and reset test | signoff/grest.toml | logic: logic_bench, logic_reset |
 | Stock OpenROAD flow, slow and fast, 5% derate | signoff/grest.toml | flow: flow_violations, flow_setup_slack, flow_hold_slack |
-| Planted faults (two in circuits, one in the layout, one in the logic) | signoff/grest.toml, signoff/grest_core.toml | fault_miller, fault_switch_on, fault_switch_on_model, fault_layout_pair, fault_logic_search_b |
+| Planted faults (two in circuits, one in the layout, one in the logic, one in the drawn DAC) | signoff/grest.toml, signoff/grest_core.toml, signoff/grest_trimdac.toml | fault_miller, fault_switch_on, fault_switch_on_model, fault_layout_pair, fault_logic_search_b, fault_dac_unit |
 | Design review cases | all three | doc/design_review.rst names the row or run of each |
 | 64-cell refresh array | none | later work, listed in signoff/pending (array_reset) |
 
@@ -130,7 +133,7 @@ signoff/pending with their causes (doc/design_notes.rst, crossed corners).
 
     make sim-typ          # hold bench at tt: power-up, calibration, five setpoints held 10 us
     make corners          # every bench at the three corners, with mismatch samples
-    make layout extract   # grest_core drawn by Magic, then extracted
+    make layout extract   # the three analog blocks drawn by Magic, then extracted
     make cal              # calibration at the three corners
     make model            # model bench at tt: block runs, the model in Icarus, agreement
     make datasheet        # doc/datasheet.rst from the last sign-off run and a schematic run
@@ -157,20 +160,28 @@ signoff/pending lists what is open and why.
 | grest_bootswitch | xschem/grest_bootswitch.sch | vin vhold sample vdd vss |
 | grest_holdcap | xschem/grest_holdcap.sch | top vss |
 | grest_buffer | xschem/grest_buffer.sch | inp inn out ibias vbn vbp trima trimb vdd vss |
-| grest_comparator | xschem/grest_comparator.sch | inp inn swap strobe enable out vbp vdd vss |
-| grest_trimdac | xschem/grest_trimdac.sch | d5 d4 d3 d2 d1 d0 cal trima trimb vbn vbp vdd vss |
+| grest_comparator | xschem/grest_comparator.sch, layout/grest_comparator.tcl | inp inn swap strobe enable out vbp vdd vss |
+| grest_trimdac | xschem/grest_trimdac.sch, layout/grest_trimdac.tcl | d5 d4 d3 d2 d1 d0 cal trima trimb vbn vbp vdd vss |
 | grest_core | spice/grest_core.spice, layout/grest_core.tcl | vin vhold vout sample ibias vbn vbp trima trimb vdd vss |
 | grest_cell | spice/grest_cell.spice | vin vout sample strobe swap enable d5 d4 d3 d2 d1 d0 cmp ibias vdd vss |
 | grest_ctrl | rtl/grest_ctrl.sv | clk rst_n refresh cmp, sample strobe swap enable trim[5:0] cal_done |
 
 The leaf schematics are the sources and are edited in xschem. `make netlists` writes their
 SPICE netlists into build/xschem/, and `make lvs` joins the core's three leaves with
-spice/grest_core.spice into its LVS netlist. layout/grest_core.tcl draws the core in Magic
-with the kit's device generators (`make layout` writes build/layout/grest_core.gds), with
-the input pair as a 2x2 common centroid with dummies in its own n-well, the mirror load
-interdigitated and vhold kept away from vin and the clocked nets. Every bench of
-signoff/grest.toml that contains the core simulates its extracted netlist. ibias takes 10 uA from the supply. Every logic pin is driven
-from a sky130_fd_sc_hd__buf_2 in the benches.
+spice/grest_core.spice into its LVS netlist. Three short Magic scripts draw the analog
+blocks with the kit's device generators and the drawing procedures of layout/procs.tcl
+(`make layout` writes build/layout/CELL.gds):
+
+| Block | Matching drawn |
+| --- | --- |
+| grest_core | input pair as a 2x2 common centroid with dummies in its own n-well, mirror load interdigitated, vhold kept away from vin and the clocked nets |
+| grest_comparator | preamplifier pair as a 2x2 common centroid with dummies in its own n-well, swap gates, StrongARM and latch mirrored about one axis with both outputs wired alike |
+| grest_trimdac | 85 units (63 binary, 20 reference, 2 quarter-step) in one array, each bit's units placed symmetrically about its centre inside a ring of dummies, replica pair and loads as 2x2 common centroids, drop resistor as one snake of equal segments with dummy ends |
+
+Every bench of signoff/grest.toml simulates the three blocks as extracted, and grest_cell
+adds route estimates between them (0.08 fF/um over the port-to-port lengths with the three
+blocks side by side). ibias takes 10 uA from the supply. Every logic pin is driven from a
+sky130_fd_sc_hd__buf_2 in the benches.
 
 ## Calibration
 
@@ -198,7 +209,8 @@ one cell's reset at a time and keep the line at mid-scale until that cell's cal_
   cause and fix.
 - doc/datasheet.rst: pins, operating conditions, results with schematic, extracted and
   model columns, and the main curves, generated by `make datasheet` from doc/datasheet.rst.in.
-- doc/grest_core_layout.png: the drawn core (`make layout-png`).
+- doc/grest_core_layout.png, doc/grest_comparator_layout.png and doc/grest_trimdac_layout.png:
+  the drawn blocks (`make layout-png`).
 
 ## Model, logic and flow
 
