@@ -41,11 +41,26 @@ test: all
 signoff: all
 	signoff run $(CONFIG)
 
-# CI: unit tests, then every configuration in signoff/ whole; the pending list is printed first
+# CI: unit tests, then every configuration in signoff/ whole; the pending list is printed first.
+# The configurations run side by side, so the short ones share the cores with grest.toml's long
+# benches, and each log is printed once its run has ended.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 ci: all
 	python3 -m pytest -q tests
 	cat signoff/pending
-	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run -j $(JOBS) $$config || exit 1; done
+	@mkdir -p build/ci
+	@status=0; runs=""; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		signoff run -j $(JOBS) $$config > build/ci/$$name.log 2>&1 & runs="$$runs $$!:$$name"; \
+	done; \
+	for run in $$runs; do \
+		name=$${run#*:}; \
+		if wait $${run%%:*}; then result=passed; else result=failed; status=1; fi; \
+		echo "== signoff run signoff/$$name.toml: $$result"; cat build/ci/$$name.log; \
+	done; \
+	exit $$status
 
 # Drawn blocks: grest_core's LVS netlist from its leaves, each block drawn by its own Magic script
 BLOCKS      := grest_core grest_comparator grest_trimdac

@@ -23,7 +23,7 @@ vhigh high 0 {vdd}
 xdrivers sample_in low low low high low low low low low
 + sample strobe swap enable d5 d4 d3 d2 d1 d0 vlogic vss grest_drivers
 
-.tran 2n 30.5u
+.tran 2n 30.5u 0 20n
 .meas tran supply_avg avg i(vsupply) from=10.5u to=30.5u
 .meas tran supply_ua param='-supply_avg * 1e6'
 .end

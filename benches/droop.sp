@@ -22,7 +22,7 @@ vhigh high 0 {vdd}
 xdrivers sample_in low low low high low low low low low
 + sample strobe swap enable d5 d4 d3 d2 d1 d0 vdd vss grest_drivers
 
-.tran 5n 205.1u
+.tran 5n 205.1u 0 50n
 .meas tran high_start find v(vout) at=2.5u
 .meas tran high_end find v(vout) at=102.5u
 .meas tran low_start find v(vout) at=105u

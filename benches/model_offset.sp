@@ -1,7 +1,7 @@
 * GREST model block run: offset at 0.45 V against every trim code, cal low and high, and the hold node's capacitance
 .include ../spice/grest_core.spice
 .include drivers.spice
-.options reltol=1e-6 vntol=1e-9
+.options reltol=1e-6
 
 vsup vdd 0 {vdd}
 ibias vdd ibias 10u

@@ -1,7 +1,7 @@
 * trim DAC codes 0 to 63 through grest_core at 0.45 V, with a cold-calibrated part read hot
 .include ../spice/grest_core.spice
 .include drivers.spice
-.options reltol=1e-6 vntol=1e-9
+.options reltol=1e-6
 
 vsup vdd 0 {vdd}
 ibias vdd ibias 10u
@@ -26,6 +26,7 @@ vcal calin 0 0
 vlow low 0 0
 xdrivers low low low calin code5 code4 code3 code2 code1 code0
 + sample strobe swap enable d5 d4 d3 d2 d1 d0 vdd 0 grest_drivers
+.csparam mismatch = {MC_MM_SWITCH}
 
 .control
 * loop vectors live in the constants plot, so every op can reach them
@@ -40,9 +41,12 @@ let pass = 0
 op
 let const.supply[0] = v(vdd)
 
-* pass 0 at the run temperature; the 0 C run adds a pass at 85 C for the drift
+* pass 0 at the run temperature; the 0 C run without mismatch adds a pass at 85 C for the
+* drift rows, which take no samples
 if $temp lt 1
-  let passes = 2
+  if mismatch eq 0
+    let passes = 2
+  end
 end
 while pass lt passes
   if pass eq 1

@@ -42,7 +42,7 @@ xdrivers sample_in low low low d5_in d4_in d3_in d2_in d1_in d0_in
 
 .control
 save v(vdd) v(dac) v(vin) v(vout) v(sample)
-tran 10n 72u
+tran 10n 72u 0 50n
 write warmup_hold.raw
 .endc
 .end

@@ -93,7 +93,7 @@ def cell(entry):
 
 def results_table(extracted, schematic, model):
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - Figure", "     - Limit",
-             "     - Schematic", "     - Extracted core", "     - Model"]
+             "     - Schematic", "     - Extracted", "     - Model"]
     for row, label, limit, model_figure in RESULTS:
         model_text = f"{model[model_figure]:.3g} (tt)" if model_figure else "not modelled"
         lines += [f"   * - {label}", f"     - {limit}", f"     - {cell(worst(schematic.get(row, []), row))}",
