@@ -109,7 +109,7 @@ doc/%_layout.png: build/layout/%.gds
 
 # Real-number model: block runs at tt, the model in Icarus, agreement with the hold deck
 model: all
-	signoff sim $(CONFIG) model --corner tt
+	signoff sim -j 2 $(CONFIG) model model_draws --corner tt
 
 # Datasheet from the last sign-off run of grest.toml and a schematic run of the same benches
 RUN           ?= build/signoff/grest

@@ -172,7 +172,7 @@ def rejection_plot(extracted, path, plt):
 
 
 def distribution_plot(run, path, plt):
-    text = (Path(run) / "spec" / "model" / "tt" / "model" / "draws.log").read_text()
+    text = (Path(run) / "spec" / "model_draws" / "tt" / "model" / "draws.log").read_text()
     worst_mv = np.array([float(value) for value in re.findall(r"(?m)^part \d+ \d+ (\S+)$", text)]) * 1e3
     if len(worst_mv) < 1000:
         raise MeasureError(f"the model's draws hold {len(worst_mv)} parts, expected 1,000 or more")
@@ -191,6 +191,7 @@ def build(run, schematic_run, template, out):
     extracted = read_values(run)
     schematic = read_values(schematic_run)
     model = printed_figures(Path(run) / "spec" / "model" / "tt" / "command.log")
+    model.update(printed_figures(Path(run) / "spec" / "model_draws" / "tt" / "command.log"))
 
     plots = {
         "datasheet_held_error.png": lambda path: held_error_plot(run, path, plt),

@@ -245,7 +245,9 @@ def model_hold(folder, parameters, line, requests, code):
 
 # the bench
 
-def run(folder, header, netlist, draws, jobs):
+def run(folder, header, netlist, part, draws, jobs):
+    """Block runs, parameter file and model runs of one part of the bench: agreement (the hold deck
+    and the 64-level transfer, no mismatch) or draws (mismatch runs and many model parts)."""
     benches = ROOT / "benches"
     offset_deck = (benches / "model_offset.sp").read_text()
     hold_deck = (benches / "model_hold.sp").read_text()
@@ -257,11 +259,13 @@ def run(folder, header, netlist, draws, jobs):
     for group, text in enumerate(headers):
         jobs_list.append((f"offset_{group}", "model_offset.sp", offset_deck, text))
         jobs_list.append((f"hold_{group}", "model_hold.sp", hold_deck, text))
-    for seed in MISMATCH_SEEDS:
+    seeds = MISMATCH_SEEDS if part == "draws" else ()
+    for seed in seeds:
         jobs_list.append((f"mismatch_{seed}", "model_offset.sp", single_cal_state(offset_deck), with_mismatch(header, seed)))
     jobs_list.append(("psrr", "psrr.sp", (benches / "psrr.sp").read_text(), header))
     jobs_list.append(("comparator", "comparator.sp", (benches / "comparator.sp").read_text(), header))
-    jobs_list.append(("transistors", "hold.sp", transistor_deck, header))
+    if part == "agreement":
+        jobs_list.append(("transistors", "hold.sp", transistor_deck, header))
 
     def simulate(job):
         name, deck_name, deck, text = job
@@ -276,11 +280,16 @@ def run(folder, header, netlist, draws, jobs):
     # parameters
     tables = [offsets(places[f"offset_{group}"]) for group in range(3)]
     fits = [fit_hold(read_raw(places[f"hold_{group}"] / "model_hold.raw")) for group in range(3)]
-    mismatch = [offsets(places[f"mismatch_{seed}"], cal_states=1) for seed in MISMATCH_SEEDS]
-    scales, weight_errors = scale_and_bit_errors(bit_weights(tables[0]["cal_low"]),
-                                                 [bit_weights(sample["cal_low"]) for sample in mismatch])
-    buffer_offsets = np.array([sample["cal_low"][32] for sample in mismatch])
-    comparator_offsets = np.array([sample["preamp_offset"] for sample in mismatch])
+    # The agreement part runs no mismatch, so its sigmas are zero; it only runs the model without draws.
+    nominal_weights = bit_weights(tables[0]["cal_low"])
+    if seeds:
+        mismatch = [offsets(places[f"mismatch_{seed}"], cal_states=1) for seed in seeds]
+        scales, weight_errors = scale_and_bit_errors(nominal_weights, [bit_weights(sample["cal_low"]) for sample in mismatch])
+        sigmas = {"comparator": float(np.std([sample["preamp_offset"] for sample in mismatch], ddof=1)),
+                  "buffer": float(np.std([sample["cal_low"][32] for sample in mismatch], ddof=1)),
+                  "scale": float(np.std(scales, ddof=1)), "bits": np.std(weight_errors, axis=0, ddof=1)}
+    else:
+        sigmas = {"comparator": 0.0, "buffer": 0.0, "scale": 0.0, "bits": np.zeros(len(nominal_weights))}
     rejection_db = rejection(read_raw(places["psrr"] / "psrr.raw"), "v(vdd)", "v(vout)", 1e6, 4e-6, 8)["rejection_db"]
     noise_uv = printed((places["comparator"] / "comparator.sp.log").read_text(), "noise_uv_rms")
     hold_pf = tables[0]["hold_pf"]
@@ -295,42 +304,44 @@ def run(folder, header, netlist, draws, jobs):
               ("tail_ns", [fit["tail_ns"] for fit in fits]), ("k_line", [fit["k_line"] for fit in fits]),
               ("ripple_gain", [10 ** (-rejection_db / 20)]), ("ripple_ns", [RIPPLE_NS]),
               ("comparator_noise_rms", [noise_uv * 1e-6]),
-              ("comparator_offset_sigma", [float(np.std(comparator_offsets, ddof=1))]),
-              ("buffer_offset_sigma", [float(np.std(buffer_offsets, ddof=1))]),
-              ("step_scale_sigma", [float(np.std(scales, ddof=1))]),
-              ("bit_weight_sigma", np.std(weight_errors, axis=0, ddof=1)), ("ktc_rms", [ktc])]
+              ("comparator_offset_sigma", [sigmas["comparator"]]), ("buffer_offset_sigma", [sigmas["buffer"]]),
+              ("step_scale_sigma", [sigmas["scale"]]), ("bit_weight_sigma", sigmas["bits"]), ("ktc_rms", [ktc])]
     parameters = folder / "grest_model.params"
     parameters.write_text("".join(f"{name} {len(values)} " + " ".join(f"{value:.9g}" for value in values) + "\n"
                                   for name, values in items))
 
-    # transistors on the hold deck
-    transistors = held_error.measure(read_raw(places["transistors"] / "hold.raw"), 10e-6, 100e-9, 5, 0.45)
-    transistor_code = int(transistors["trim_code"])
-
-    # the model on the same sequence, at the transistors' code, and its own landing
-    line, requests = line_and_requests(transistor_deck)
+    common = [f"+params={parameters}"]
     model_folder = folder / "model"
     model_folder.mkdir(exist_ok=True)
-    own_code, holds = model_hold(model_folder, parameters, line, requests, transistor_code)
-    model_worst = max(abs(error) for _, error in holds) * 1e3
+    figures = {"k_line_ppm": fits[0]["k_line"] * 1e6, "tail_uv_per_v": fits[0]["tail"] * 1e6,
+               "tail_ns": fits[0]["tail_ns"], "hold_fit_rms_uv": fits[0]["fit_rms_uv"], "hold_pf": hold_pf,
+               "comparator_noise_uv": noise_uv, "rejection_1mhz_db": rejection_db}
 
-    figures = {
-        "agreement_mv": abs(model_worst - transistors["held_error_mv"]),
-        "model_worst_mv": model_worst,
-        "transistor_worst_mv": transistors["held_error_mv"],
-        "transistor_code": transistor_code,
-        "model_code": own_code,
-        "code_distance": own_code - transistor_code,
-    }
+    if part == "agreement":
+        # transistors on the hold deck, and the model on the same sequence at their code, with its own landing
+        transistors = held_error.measure(read_raw(places["transistors"] / "hold.raw"), 10e-6, 100e-9, 5, 0.45)
+        transistor_code = int(transistors["trim_code"])
+        line, requests = line_and_requests(transistor_deck)
+        own_code, holds = model_hold(model_folder, parameters, line, requests, transistor_code)
+        model_worst = max(abs(error) for _, error in holds) * 1e3
+        figures.update({
+            "agreement_mv": abs(model_worst - transistors["held_error_mv"]),
+            "model_worst_mv": model_worst,
+            "transistor_worst_mv": transistors["held_error_mv"],
+            "transistor_code": transistor_code,
+            "model_code": own_code,
+            "code_distance": own_code - transistor_code,
+        })
 
-    # records too long for transient simulation
-    common = [f"+params={parameters}"]
-    transfer = icarus(model_folder, "grest_draws_tb", "transfer", common + ["+levels=64", "+parts=1", "+random=0"])
-    levels = re.findall(r"(?m)^level \d+ \S+ (\S+)$", transfer)
-    if len(levels) != 64:
-        raise MeasureError(f"the transfer run printed {len(levels)} levels, expected 64")
-    figures["transfer_worst_mv"] = max(abs(float(error)) for error in levels) * 1e3
+        # the 64-level transfer, without mismatch or noise
+        transfer = icarus(model_folder, "grest_draws_tb", "transfer", common + ["+levels=64", "+parts=1", "+random=0"])
+        levels = re.findall(r"(?m)^level \d+ \S+ (\S+)$", transfer)
+        if len(levels) != 64:
+            raise MeasureError(f"the transfer run printed {len(levels)} levels, expected 64")
+        figures["transfer_worst_mv"] = max(abs(float(error)) for error in levels) * 1e3
+        return figures
 
+    # records too long for transient simulation, over many parts
     spread = parts(icarus(model_folder, "grest_draws_tb", "draws", common + [f"+parts={draws}", "+random=1"]), draws)
     array = parts(icarus(model_folder, "grest_draws_tb", "array", common + [f"+parts={draws}", "+random=1", "+calibration_set=2",
                                                                    "+hold_set=2", "+hold_ns=64000"]), draws)
@@ -345,31 +356,24 @@ def run(folder, header, netlist, draws, jobs):
         "array_round_max_mv": float(np.max(array)),
         "cold_hot_p99_mv": float(np.percentile(drift, 99)),
         "cold_hot_max_mv": float(np.max(drift)),
-        "k_line_ppm": fits[0]["k_line"] * 1e6,
-        "tail_uv_per_v": fits[0]["tail"] * 1e6,
-        "tail_ns": fits[0]["tail_ns"],
-        "hold_fit_rms_uv": fits[0]["fit_rms_uv"],
-        "hold_pf": hold_pf,
-        "buffer_offset_sigma_mv": float(np.std(buffer_offsets, ddof=1)) * 1e3,
-        "step_scale_sigma_pct": float(np.std(scales, ddof=1)) * 100,
-        "comparator_offset_sigma_mv": float(np.std(comparator_offsets, ddof=1)) * 1e3,
-        "comparator_noise_uv": noise_uv,
-        "rejection_1mhz_db": rejection_db,
+        "buffer_offset_sigma_mv": sigmas["buffer"] * 1e3,
+        "step_scale_sigma_pct": sigmas["scale"] * 100,
+        "comparator_offset_sigma_mv": sigmas["comparator"] * 1e3,
     })
     return figures
 
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--part", choices=["agreement", "draws"], required=True)
     parser.add_argument("--draws", type=int, default=1000)
     # block runs at once, one thread each, beside signoff's own jobs
-    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--jobs", type=int, default=6)
     args = parser.parse_args(argv)
     inputs = signoff_inputs("model")
     if inputs is None:
         return 1
     folder, header, netlist = inputs
-    return report("model", lambda: run(folder, header, netlist, args.draws, args.jobs))
+    return report("model", lambda: run(folder, header, netlist, args.part, args.draws, args.jobs))
 
 
 if __name__ == "__main__":

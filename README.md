@@ -82,9 +82,9 @@ The real-number model, the calibration logic and its flow, from the same CI run:
 | Worst held error, model against the hold deck at tt, at the transistors' code | 0.3 mV | 0.029 | model |
 | Trim code of the hold deck and of the model's own search | reported | 34 and 34 | model |
 | 64-level transfer, worst held error (model) | 2 mV | 0.335 | model |
-| Held error, worst of 1,000 model parts with mismatch, comparator noise and kT/C | 2 mV | 1.08 (median 0.56) | model |
-| Held error after a 64 us array round at 85 C, worst of 1,000 parts | 2 mV | 1.05 | model |
-| Held error at 85 C of parts calibrated at 0 C, worst of 1,000 | 2 mV | 1.48 | model |
+| Held error, worst of 1,000 model parts with mismatch, comparator noise and kT/C | 2 mV | 1.08 (median 0.56) | model_draws |
+| Held error after a 64 us array round at 85 C, worst of 1,000 parts | 2 mV | 1.05 | model_draws |
+| Held error at 85 C of parts calibrated at 0 C, worst of 1,000 | 2 mV | 1.48 | model_draws |
 | Logic testbench failures (Icarus, around the model) | 0 | 0 | logic |
 | Output bits of grest_ctrl unknown after reset | 0 | 0 | logic |
 | Routed grest_ctrl on sky130hd: violations | 0 | 0 | flow |
@@ -122,7 +122,7 @@ signoff/pending with their causes (doc/design_notes.rst, crossed corners).
 | Drawn core: DRC, LVS, common-centroid pair | signoff/grest_core.toml | layout checks, fault_layout_pair |
 | Drawn comparator: DRC, LVS, residual offset after the swap at 0 and 85 C | signoff/grest_comparator.toml | layout checks, comparator_offset: residual_offset, swapped_offset |
 | Drawn trim DAC: DRC, LVS, monotonic at 0 and 85 C | signoff/grest_trimdac.toml | layout checks, trimdac_monotonic: monotonic, fault_dac_unit |
-| Model agreement, 64-level transfer, many draws, array round, cold to hot | signoff/grest.toml | model: model_agreement, model_transfer, model_held_error, model_array_round, model_cold_hot |
+| Model agreement, 64-level transfer, many draws, array round, cold to hot | signoff/grest.toml | model: model_agreement, model_transfer; model_draws: model_held_error, model_array_round, model_cold_hot |
 | Logic testbench and reset test | signoff/grest.toml | logic: logic_bench, logic_reset |
 | Stock OpenROAD flow, slow and fast, 5% derate | signoff/grest.toml | flow: flow_violations, flow_setup_slack, flow_hold_slack |
 | Planted faults (two in circuits, one in the layout, one in the logic, one in the drawn DAC) | signoff/grest.toml, signoff/grest_core.toml, signoff/grest_trimdac.toml | fault_miller, fault_switch_on, fault_switch_on_model, fault_layout_pair, fault_logic_search_b, fault_dac_unit |
@@ -135,7 +135,7 @@ signoff/pending with their causes (doc/design_notes.rst, crossed corners).
     make corners          # every bench at the three corners, with mismatch samples
     make layout extract   # the three analog blocks drawn by Magic, then extracted
     make cal              # calibration at the three corners
-    make model            # model bench at tt: block runs, the model in Icarus, agreement
+    make model            # both model benches at tt: block runs, the model in Icarus, agreement, draws
     make datasheet        # doc/datasheet.rst from the last sign-off run and a schematic run
     make crossed          # crossed corners, outside CI
     make test             # measurement unit tests
@@ -218,6 +218,6 @@ one cell's reset at a time and keep the line at mid-scale until that cell's cal_
 | --- | --- |
 | Real-number model of the hold cell | model/grest_model.sv |
 | Model on the hold deck's sequence, and on many parts | model/grest_hold_tb.sv, model/grest_draws_tb.sv |
-| Model bench (block runs, parameter file, Icarus, hold deck) | grest/model_bench.py, benches/model_offset.sp, benches/model_hold.sp |
+| Model benches, model (agreement and transfer) and model_draws (mismatch runs and 1,000 parts), each with its own block runs | grest/model_bench.py, benches/model_offset.sp, benches/model_hold.sp |
 | Logic testbench and reset test | logic/grest_ctrl_tb.sv, logic/grest_ctrl_reset_tb.sv, grest/logic.py |
 | OpenROAD flow of grest_ctrl | flow/run_flow.sh, flow/config.mk, flow/grest_ctrl.sdc |
