@@ -42,9 +42,11 @@ signoff: all
 	signoff run $(CONFIG)
 
 # CI: unit tests, then every configuration in signoff/ whole; the pending list is printed first.
-# The configurations run side by side, so the short ones share the cores with grest.toml's long
-# benches, and each log is printed once its run has ended.
+# The configurations run side by side. grest.toml takes every core and the short ones one each,
+# so they fill the gaps of its long benches without crowding the cores, and each log is printed
+# once its run has ended.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SMALL_JOBS ?= 1
 
 ci: all
 	python3 -m pytest -q tests
@@ -53,7 +55,8 @@ ci: all
 	@status=0; runs=""; \
 	for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		signoff run -j $(JOBS) $$config > build/ci/$$name.log 2>&1 & runs="$$runs $$!:$$name"; \
+		jobs=$(SMALL_JOBS); [ $$config = $(CONFIG) ] && jobs=$(JOBS); \
+		signoff run -j $$jobs $$config > build/ci/$$name.log 2>&1 & runs="$$runs $$!:$$name"; \
 	done; \
 	for run in $$runs; do \
 		name=$${run#*:}; \

@@ -1,7 +1,7 @@
 * grest_core acquisition: 0.5 V line steps both ways as sample rises, no trim current
 .include ../spice/grest_core.spice
 
-.options reltol=1e-4
+.options reltol=1e-4 klu
 
 vsupply vdd 0 {vdd}
 vground vss 0 0

@@ -2,7 +2,7 @@
 .include ../spice/grest_cell.spice
 .include drivers.spice
 
-.options reltol=1e-5 chgtol=1e-17
+.options reltol=1e-5 chgtol=1e-17 klu
 
 vsupply vdd 0 {vdd}
 vground vss 0 0

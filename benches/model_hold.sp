@@ -2,7 +2,7 @@
 .include ../spice/grest_cell.spice
 .include drivers.spice
 
-.options reltol=1e-4
+.options reltol=1e-4 klu
 
 vsupply vdd 0 pwl(0 0 1u {vdd})
 vground vss 0 0

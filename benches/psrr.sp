@@ -3,7 +3,7 @@
 .include drivers.spice
 
 .param fripple=1e6
-.options reltol=1e-5
+.options reltol=1e-5 klu
 
 * ripple starts 1.5 us into the hold
 vsupply vdd 0 dc {vdd} sin({vdd} 20m {fripple} 3u)

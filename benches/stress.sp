@@ -3,7 +3,7 @@
 .include drivers.spice
 
 * gear keeps the trapezoidal ringing on fast logic edges from reading as overstress
-.options reltol=1e-4 method=gear
+.options reltol=1e-4 method=gear klu
 
 vsupply vdd 0 {vdd}
 vground vss 0 0

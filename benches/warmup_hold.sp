@@ -2,7 +2,7 @@
 .include ../spice/grest_cell.spice
 .include drivers.spice
 
-.options reltol=1e-4
+.options reltol=1e-4 klu
 .param bit5=1 bit4=0 bit3=0 bit2=0 bit1=0 bit0=0
 
 * the analog instances stand in the hold bench's order, so a mismatch seed draws the same part

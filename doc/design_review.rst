@@ -71,7 +71,8 @@ margins on the schematics), and anything not built yet stands in signoff/pending
        mirror, and the hold-phase pull-down cascode wired so that the switch stays on.
        Each patches the schematic and the Magic script alike.
      - faults check of signoff/grest.toml: fault_miller fails stability (-44 deg at every
-       corner), fault_switch_on fails function_corners (about 555 mV).
+       corner), fault_switch_on fails function_typical (about 555 mV). Aimed at
+       function_corners in the CI run of 7eea5be, it read 553 to 559 mV at the three corners.
    * - R7
      - In .op the boost capacitor holds no charge, so a stability bench through the switch
        would take its phase margin at an accidental bias.

@@ -211,6 +211,12 @@ def fit_hold(vectors):
 
 # the model in Icarus
 
+def write_parameters(path, items):
+    """The model's parameter file: a line "name count value ..." for each item, in order."""
+    path.write_text("".join(f"{name} {len(values)} " + " ".join(f"{value:.9g}" for value in values) + "\n"
+                            for name, values in items))
+
+
 def icarus(folder, top, label, arguments):
     sources = [ROOT / "model" / "grest_model.sv", ROOT / "model" / f"{top}.sv", ROOT / "rtl" / "grest_ctrl.sv"]
     binary = folder / f"{top}.vvp"
@@ -253,7 +259,9 @@ def run(folder, header, netlist, part, draws, jobs):
     hold_deck = (benches / "model_hold.sp").read_text()
     transistor_deck = (benches / "hold.sp").read_text()
     run_temperature = header_temperature(header)
-    headers = [header, at_temperature(header, COLD), at_temperature(header, HOT)]
+    # agreement and the transfer use the run temperature alone; the draws need 0 and 85 C too
+    headers = [header] if part == "agreement" else [header, at_temperature(header, COLD), at_temperature(header, HOT)]
+    sets = range(len(headers))
 
     jobs_list = []
     for group, text in enumerate(headers):
@@ -278,8 +286,8 @@ def run(folder, header, netlist, part, draws, jobs):
         places = dict(zip([job[0] for job in jobs_list], pool.map(simulate, jobs_list)))
 
     # parameters
-    tables = [offsets(places[f"offset_{group}"]) for group in range(3)]
-    fits = [fit_hold(read_raw(places[f"hold_{group}"] / "model_hold.raw")) for group in range(3)]
+    tables = [offsets(places[f"offset_{group}"]) for group in sets]
+    fits = [fit_hold(read_raw(places[f"hold_{group}"] / "model_hold.raw")) for group in sets]
     # The agreement part runs no mismatch, so its sigmas are zero; it only runs the model without draws.
     nominal_weights = bit_weights(tables[0]["cal_low"])
     if seeds:
@@ -296,8 +304,8 @@ def run(folder, header, netlist, part, draws, jobs):
     # kT/C at the run temperature, also for the 0 and 85 C sets (9% low at 85 C)
     ktc = math.sqrt(BOLTZMANN * (run_temperature + 273.15) / (hold_pf * 1e-12))
 
-    items = [("setpoint_grid", SETPOINTS)]
-    for group in range(3):
+    items = [("temperature_sets", [len(headers)]), ("setpoint_grid", SETPOINTS)]
+    for group in sets:
         items += [(f"offset_{group}", tables[group]["cal_low"]), (f"offset_cal_{group}", tables[group]["cal_high"]),
                   (f"error_{group}", fits[group]["error"]), (f"droop_{group}", fits[group]["droop"])]
     items += [("carry", [fit["carry"] for fit in fits]), ("tail", [fit["tail"] for fit in fits]),
@@ -307,8 +315,7 @@ def run(folder, header, netlist, part, draws, jobs):
               ("comparator_offset_sigma", [sigmas["comparator"]]), ("buffer_offset_sigma", [sigmas["buffer"]]),
               ("step_scale_sigma", [sigmas["scale"]]), ("bit_weight_sigma", sigmas["bits"]), ("ktc_rms", [ktc])]
     parameters = folder / "grest_model.params"
-    parameters.write_text("".join(f"{name} {len(values)} " + " ".join(f"{value:.9g}" for value in values) + "\n"
-                                  for name, values in items))
+    write_parameters(parameters, items)
 
     common = [f"+params={parameters}"]
     model_folder = folder / "model"

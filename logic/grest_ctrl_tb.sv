@@ -111,6 +111,7 @@ module grest_ctrl_tb;
         if (file == 0) $fatal(1, "grest_ctrl_tb: cannot write %0s", path);
         values = new[64];
 
+        $fwrite(file, "temperature_sets 1 3\n");
         for (int k = 0; k < 5; k++) values[k] = grid[k];
         write_list(file, "setpoint_grid", values, 5);
         for (int set = 0; set < 3; set++) begin

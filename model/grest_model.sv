@@ -30,7 +30,8 @@ module grest_model (
     localparam int SETS = 3;
     localparam real UPDATE_NS = 1000.0;
 
-    // tables for the run temperature (set 0), 0 C (set 1) and 85 C (set 2)
+    // tables for the run temperature (set 0), 0 C (set 1) and 85 C (set 2); a file may hold
+    // set 0 alone
     real setpoint_grid [0:POINTS-1];
     real offset_table [0:SETS-1][0:CODES-1];
     real offset_cal_table [0:SETS-1][0:CODES-1];
@@ -53,6 +54,7 @@ module grest_model (
 
     // state of the part
     integer temperature_set;
+    integer temperature_sets;
     bit     random_terms;
     integer seed;
     real    buffer_offset;
@@ -68,6 +70,7 @@ module grest_model (
 
     initial begin
         temperature_set = 0;
+        temperature_sets = 0;
         random_terms = 0;
         seed = 1;
         buffer_offset = 0.0;
@@ -85,8 +88,9 @@ module grest_model (
     end
 
     // parameter file: one line per item, "name count value ...", as the model bench writes it;
-    // lines that start with # are comments
-    localparam int ITEMS = 25;
+    // lines that start with # are comments. temperature_sets (1 or 3) comes first, because it
+    // sets which tables follow and the length of the per-set constants.
+    localparam int ITEMS = 26;
 
     function automatic string item_name(input integer item);
         case (item)
@@ -115,6 +119,7 @@ module grest_model (
             22: return "bit_weight_sigma";
             23: return "ktc_rms";
             24: return "step_scale_sigma";
+            25: return "temperature_sets";
             default: return "";
         endcase
     endfunction
@@ -122,9 +127,14 @@ module grest_model (
     function automatic integer item_size(input integer item);
         if (item == 0 || (item >= 7 && item <= 12)) return POINTS;
         if (item >= 1 && item <= 6) return CODES;
-        if (item >= 13 && item <= 16) return SETS;
+        if (item >= 13 && item <= 16) return temperature_sets;
         if (item == 22) return 6;
         return 1;
+    endfunction
+
+    // tables of sets 1 and 2: offset_1, offset_2, offset_cal_1, offset_cal_2, error_1, ...
+    function automatic bit later_set(input integer item);
+        return item >= 1 && item <= 12 && (item - 1) % 3 != 0;
     endfunction
 
     task automatic load(input string path);
@@ -149,6 +159,8 @@ module grest_model (
             while (item < ITEMS && name != item_name(item)) item++;
             if (item == ITEMS) $fatal(1, "grest_model: unknown parameter %0s", name);
             if (seen[item]) $fatal(1, "grest_model: %0s given twice", name);
+            if (item != 25 && !seen[25]) $fatal(1, "grest_model: %s must give temperature_sets first", path);
+            if (later_set(item) && temperature_sets == 1) $fatal(1, "grest_model: %0s in a file of one temperature set", name);
             if (count != item_size(item)) $fatal(1, "grest_model: %0s has %0d values, expected %0d", name, count, item_size(item));
             seen[item] = 1;
             for (index = 0; index < count; index++) begin
@@ -179,12 +191,17 @@ module grest_model (
                     22: bit_weight_sigma[index] = value;
                     23: ktc_rms = value;
                     24: step_scale_sigma = value;
+                    25: begin
+                        temperature_sets = $rtoi(value);
+                        if (value != 1.0 && value != 3.0) $fatal(1, "grest_model: temperature_sets is %g, expected 1 or 3", value);
+                    end
                 endcase
             end
         end
         $fclose(file);
         for (item = 0; item < ITEMS; item++)
-            if (!seen[item]) $fatal(1, "grest_model: %s has no %0s", path, item_name(item));
+            if (!seen[item] && !(later_set(item) && temperature_sets == 1))
+                $fatal(1, "grest_model: %s has no %0s", path, item_name(item));
         loaded = 1;
     endtask
 
@@ -200,6 +217,7 @@ module grest_model (
     endtask
 
     task automatic set_temperature(input integer group);
+        if (group < 0 || group >= temperature_sets) $fatal(1, "grest_model: no temperature set %0d loaded", group);
         temperature_set = group;
     endtask
 
