@@ -25,9 +25,11 @@ cload vout 0 0.5p
 * clock, reset and refresh requests; reset is released 9 us after the supply is up
 * The clock runs for calibration and around each refresh only, on one 100 ns grid. Icarus
 * can't step back in time, so the analog step that lands on a clock edge must never be
-* rejected: each tick source ramps over the 100 ps before an edge, so the step onto the edge
-* is 100 ps long while every node is at rest, and it passes. A 1 ps ramp cost about 15 more
-* points at every edge to grow the step back.
+* rejected: the tick sources put a time point just before every edge, and so short a step
+* always passes. During calibration the tick ramps over 100 ps, which saves about 15 time
+* points an edge over a 1 ps ramp and finds the same code. The refresh windows keep the 1 ps
+* ramp, because their steps set the held value (the 100 ps ramp moved the held error at
+* ff_hot by 10 uV).
 vrun run 0 pwl(0 0 9.5u 0 9.501u {vdd} 15.66u {vdd} 15.661u 0
 + 16.2u 0 16.201u {vdd} 17.26u {vdd} 17.261u 0
 + 27.4u 0 27.401u {vdd} 28.46u {vdd} 28.461u 0
@@ -35,11 +37,11 @@ vrun run 0 pwl(0 0 9.5u 0 9.501u {vdd} 15.66u {vdd} 15.661u 0
 + 49.8u 0 49.801u {vdd} 50.86u {vdd} 50.861u 0
 + 61u 0 61.001u {vdd} 62.06u {vdd} 62.061u 0)
 vtick0 tick0 0 pulse(0 1 {9.551u - 100p} 100p 100p {50n - 100p} 100n 62)
-vtick1 tick1 0 pulse(0 1 {16.251u - 100p} 100p 100p {50n - 100p} 100n 11)
-vtick2 tick2 0 pulse(0 1 {27.451u - 100p} 100p 100p {50n - 100p} 100n 11)
-vtick3 tick3 0 pulse(0 1 {38.651u - 100p} 100p 100p {50n - 100p} 100n 11)
-vtick4 tick4 0 pulse(0 1 {49.851u - 100p} 100p 100p {50n - 100p} 100n 11)
-vtick5 tick5 0 pulse(0 1 {61.051u - 100p} 100p 100p {50n - 100p} 100n 11)
+vtick1 tick1 0 pulse(0 1 {16.251u - 1p} 1p 1p {50n - 1p} 100n 11)
+vtick2 tick2 0 pulse(0 1 {27.451u - 1p} 1p 1p {50n - 1p} 100n 11)
+vtick3 tick3 0 pulse(0 1 {38.651u - 1p} 1p 1p {50n - 1p} 100n 11)
+vtick4 tick4 0 pulse(0 1 {49.851u - 1p} 1p 1p {50n - 1p} 100n 11)
+vtick5 tick5 0 pulse(0 1 {61.051u - 1p} 1p 1p {50n - 1p} 100n 11)
 rtick0 tick0 0 1k
 rtick1 tick1 0 1k
 rtick2 tick2 0 1k

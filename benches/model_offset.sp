@@ -1,7 +1,9 @@
 * GREST model block run: offset at 0.45 V against every trim code, cal low and high, and the hold node's capacitance
 .include ../spice/grest_core.spice
 .include drivers.spice
-.options reltol=1e-6
+* Each operating point goes straight to gmin stepping. The direct Newton attempt that
+* comes first never converges on these circuits and cost a third to half of the run.
+.options reltol=1e-6 noopiter
 
 vsup vdd 0 {vdd}
 ibias vdd ibias 10u

@@ -1,7 +1,9 @@
 * trim DAC codes 0 to 63 through grest_core at 0.45 V, with a cold-calibrated part read hot
 .include ../spice/grest_core.spice
 .include drivers.spice
-.options reltol=1e-6
+* Each operating point goes straight to gmin stepping. The direct Newton attempt that
+* comes first never converges on these circuits and cost a third to half of the run.
+.options reltol=1e-6 noopiter
 
 vsup vdd 0 {vdd}
 ibias vdd ibias 10u
@@ -37,7 +39,17 @@ let passes = 1
 let shifted = 0
 let level = 0
 let code = 0
+let index = 0
 let pass = 0
+
+* The mismatch runs judge the carry alone, which needs codes 0, 31, 32 and 63. Every op
+* starts afresh, so those codes read as they do in a whole sweep.
+if mismatch eq 0
+  let codes = vector(64)
+else
+  compose codes values 0 31 32 63
+end
+
 op
 let const.supply[0] = v(vdd)
 
@@ -52,8 +64,9 @@ while pass lt passes
   if pass eq 1
     option temp=85
   end
-  let code = 0
-  while code lt 64
+  let index = 0
+  while index lt length(codes)
+    let code = codes[index]
     let level = supply * (floor(code / 32) - 2 * floor(code / 64))
     alter vcode5 dc = $&level
     let level = supply * (floor(code / 16) - 2 * floor(code / 32))
@@ -68,11 +81,11 @@ while pass lt passes
     alter vcode0 dc = $&level
     op
     let const.offset[64 * pass + code] = v(vout) - v(vhold)
-    let code = code + 1
+    let index = index + 1
   end
 
   * quarter-step shift at code 32, run temperature
-  if pass eq 0
+  if pass eq 0 and mismatch eq 0
     alter vcode5 dc = $&supply
     alter vcode4 dc = 0
     alter vcode3 dc = 0
@@ -90,16 +103,20 @@ setplot const
 
 * figures at the run temperature
 let run = offset[0,63]
-let local = run[1,63] - run[0,62]
 let step_mv = 1000 * (run[63] - run[0]) / 63
-let step_min_mv = 1000 * vecmin(local)
-let step_max_mv = 1000 * vecmax(local)
-let offset_mid_mv = 1000 * run[32]
-let range_low_mv = 1000 * (run[32] - run[0])
-let range_high_mv = 1000 * (run[63] - run[32])
 let carry_error_step = 1000 * (run[32] - run[31]) / step_mv - 1
-let cal_shift_step = 1000 * (shifted - run[32]) / step_mv
-print step_mv step_min_mv step_max_mv offset_mid_mv range_low_mv range_high_mv carry_error_step cal_shift_step
+if mismatch eq 0
+  let local = run[1,63] - run[0,62]
+  let step_min_mv = 1000 * vecmin(local)
+  let step_max_mv = 1000 * vecmax(local)
+  let offset_mid_mv = 1000 * run[32]
+  let range_low_mv = 1000 * (run[32] - run[0])
+  let range_high_mv = 1000 * (run[63] - run[32])
+  let cal_shift_step = 1000 * (shifted - run[32]) / step_mv
+  print step_mv step_min_mv step_max_mv offset_mid_mv range_low_mv range_high_mv carry_error_step cal_shift_step
+else
+  print step_mv carry_error_step
+end
 
 * drift of a part calibrated at 0 C and used at 85 C
 if passes eq 2

@@ -56,8 +56,8 @@ with the DAC as a schematic. They entered the pending list at bc0475b, and the C
 08ad9a6, with the same DAC netlist, gave the same ranges. The drift figures below are from that
 CI run, where only their range over the corners was recorded.
 
-The README's results give the same two ranges under the CI run with every block extracted,
-drawn DAC included. The figures of each corner from that run were not kept.
+The drawn DAC was judged again in the CI run of 7eea5be, with every block extracted. Its
+figures are in the second table below.
 
 Figures
 -------
@@ -85,6 +85,32 @@ Figures
      - 0.715
      - 0.732
      - 0.731
+
+With the DAC drawn and extracted (CI run of 7eea5be, trim bench, every block extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - trim_step at 0 C, mV
+     - trim_step at 85 C, mV
+     - trim_local_step at 0 C, mV
+     - trim_local_step at 85 C, mV
+   * - tt
+     - 0.783
+     - 0.780
+     - 0.802
+     - 0.798
+   * - ss_cold
+     - 0.833
+     - 0.831
+     - 0.852
+     - 0.853
+   * - ff_hot
+     - 0.713
+     - 0.713
+     - 0.732
+     - 0.727
 
 trim_step must lie within 0.71 to 0.75 mV and trim_local_step must stay at or below 0.75 mV.
 The largest step is about 1.03 times the mean, which is the input pair's own bow over the
