@@ -97,6 +97,38 @@ Hold deck over its 90 s budget
    the bench was left as it was. The deck stays over budget, and CI still fits in 30 minutes
    on 8 cores.
 
+Hold deck at 195 s with every block extracted
+   Once the comparator and the trim DAC were drawn, one hold deck at tt took 195 s on one
+   thread, and 57% of its 12,204 time points fell in the 6.5 us of calibration. Two causes
+   were found. The Sparse solver spent 14% of the deck in factoring the larger extracted
+   matrix, and every clock edge in calibration cost about 15 time points only to grow the
+   step back from the 0.1 ps that the 1 ps tick ramp leaves behind. The transient benches
+   now use KLU, which gives the same held errors to the last printed digit (0.620049 mV at
+   ff_hot with either solver) and cuts the deck by 15 to 22%. The calibration tick ramps over
+   100 ps, and calibration lands on the same code at every corner. The refresh-window ticks
+   stay at 1 ps, because a 100 ps ramp there moved the held error at ff_hot from 0.620 to
+   0.630 mV, which is only the integration error of another time grid but more than the
+   0.01 mV that a cheaper bench may move a figure.
+
+Operating points ended in gmin stepping
+   Under the HSPICE compatibility mode that signoff sets for the kit, ngspice solves every
+   point of a DC sweep as a fresh operating point, and the trim, model offset, monotonic and
+   range benches step codes through 64 of them. The direct Newton attempt from the junction
+   guess never converges on the buffer's unity-gain loop (nor on the DAC alone, with its
+   replica loop), even with 1,000 iterations or nodesets on the loop's nets, so each point
+   spent 100 iterations before dynamic gmin stepping found it. Those decks now set noopiter,
+   which goes straight to gmin stepping. The answers agree with the old ones to 8 digits or
+   better (offset tables identical, trim figures to 10 digits), and the runs take 19 to 51%
+   less time (model offset deck 185 to 149 s, trim run at 85 C 89 to 72 s, DAC-alone
+   monotonic run 34 to 17 s). KLU made these decks slower, so they keep Sparse.
+
+Trim mismatch runs swept every code
+   The trim bench's twelve mismatch runs judge only trim_carry, which reads codes 0, 31, 32
+   and 63, but each run solved all 64 codes and the quarter-step shift. The mismatch runs
+   now solve those four codes, about 10 s a run in place of about 70 s, and give the same
+   carry errors to the last printed digit. Every operating point starts afresh, so a code
+   reads the same whether its neighbours were solved or not.
+
 Warm-up bench lost its logic in another folder
    The warm-up bench writes its own decks from the hold bench, and named the logic's
    co-simulation file by its absolute path. ngspice lowercases that path in the .model card,
@@ -518,3 +550,186 @@ Trim drift with a fast PMOS at 1.62 V (open)
    0.278 of the current instead of 0.25. The correction drifts by 0.31 and 0.41 mV against the
    0.25 mV budget. The same devices at 1.98 V drift by 0.11 mV. Splitters held in saturation
    and a replica ratio tuned at this crossing are the fix, and it stays listed.
+
+CI cost
+-------
+
+CI runs every configuration in signoff/ whole, and may run on a machine with two cores, where
+a run must end within 120 minutes. The budget is 25 minutes on eight cores and 90 minutes on
+two (110 once the array's bench and flow are in). The table gives what each bench, fault and
+configuration costs on commit dde85c7: its runs in one CI run, the CPU time (user plus
+system) of one run at tt on one thread, and their product. Each bench was run alone with
+`signoff sim -j 1 CONFIG BENCH --corner tt` under /usr/bin/time, up to six benches side by side on
+cores 2 to 7 while a CI run held cores 0 and 1, so every core was busy and the figures are
+higher than on a quiet machine. The hold deck at tt took 146 s here, 125 s with three runs
+side by side, and 103 s alone on an idle machine (median of two whole-process runs). signoff's own set-up of about 10 s a call (the three extractions) is
+taken off. A command bench counts every simulation that it starts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 36 10 12 12
+
+   * - Configuration
+     - Bench, fault or check
+     - Runs in CI
+     - CPU s a run
+     - CPU min in CI
+   * - grest
+     - hold (3 corners and 18 mismatch samples)
+     - 21
+     - 146
+     - 51.1
+   * - grest
+     - warmup (a sample is two calibration decks and two hold decks)
+     - 6
+     - 257
+     - 25.7
+   * - grest
+     - model_draws (18 block runs, three model runs of 1,000 parts)
+     - 1
+     - 1,880
+     - 31.3
+   * - grest
+     - model (5 block runs and the hold deck, model runs)
+     - 1
+     - 475
+     - 7.9
+   * - grest
+     - trim at 0 C without mismatch (two passes)
+     - 3
+     - 120
+     - 6.0
+   * - grest
+     - trim at 85 C without mismatch
+     - 3
+     - 62
+     - 3.1
+   * - grest
+     - trim with mismatch (four codes)
+     - 12
+     - 10
+     - 2.0
+   * - grest
+     - acquisition
+     - 6
+     - 68
+     - 6.8
+   * - grest
+     - droop
+     - 3
+     - 69
+     - 3.5
+   * - grest
+     - psrr
+     - 6
+     - 22
+     - 2.2
+   * - grest
+     - stability
+     - 3
+     - 3
+     - 0.2
+   * - grest
+     - comparator
+     - 3
+     - 86
+     - 4.3
+   * - grest
+     - current
+     - 1
+     - 24
+     - 0.4
+   * - grest
+     - stress
+     - 1
+     - 126
+     - 2.1
+   * - grest
+     - logic
+     - 1
+     - 7
+     - 0.1
+   * - grest
+     - flow (OpenROAD, both its threads counted)
+     - 1
+     - 366
+     - 6.1
+   * - grest
+     - fault_switch_on (hold at tt)
+     - 1
+     - 146
+     - 2.4
+   * - grest
+     - fault_switch_on_model (model)
+     - 1
+     - 475
+     - 7.9
+   * - grest
+     - fault_miller (stability) and fault_logic_search_b (logic)
+     - 4
+     - 3 and 7
+     - 0.3
+   * - grest_comparator
+     - comparator_offset (12 with mismatch, 6 at the corners)
+     - 18
+     - 27
+     - 8.1
+   * - grest_trimdac
+     - trimdac_monotonic (6 at the corners, 12 with mismatch)
+     - 18
+     - 26
+     - 7.8
+   * - grest_trimdac
+     - fault_dac_unit (monotonic)
+     - 6
+     - 26
+     - 2.6
+   * - grest_core
+     - core_acquisition
+     - 6
+     - 7
+     - 0.7
+   * - grest_leaves
+     - range
+     - 3
+     - 4
+     - 0.2
+   * - all
+     - DRC, LVS and extraction of the drawn blocks, fault builds, netlists, unit tests
+     - 
+     - 
+     - about 5
+   * - 
+     - Total
+     - 
+     - 
+     - about 188
+
+The hold deck alone at tt, pinned to one core while the others were busy, takes 136.6 s of
+CPU (median of three whole-process runs) against 166.1 s for the deck of 7eea5be, a ratio
+of 0.814.
+
+Three attempts were made on CI time, each measured on a clean clone with an empty HOME.
+
+1. 2239cf5 and 7eea5be: the longest benches first, the configurations side by side, longer
+   largest steps in the droop and current holds, the trim drift pass in runs without
+   mismatch only, and the model bench in two parts. On a clean clone of 7eea5be CI took
+   39 min 48 s and 281 CPU-minutes on eight cores, and 134 min 57 s confined to two. Our own
+   run of 7eea5be, on a machine that also ran other simulations, took 44 min 10 s and
+   274 CPU-minutes, and its figures are the reference for the attempts below.
+2. 7871e0d: KLU in the transient benches, the model agreement bench at the run temperature
+   alone (5 simulations in place of 9, also in its fault), fault_switch_on aimed at
+   function_typical (one hold deck in place of three) and the short configurations on one
+   job each. CI took 33 min 50 s and 238 CPU-minutes on eight cores. Its 100 ps clock ticks
+   in the refresh windows moved function_corners at ff_hot by 0.0103 mV, so they went.
+3. dde85c7: operating points straight to gmin stepping, the trim bench's mismatch runs at
+   the carry's four codes, and the 100 ps ticks kept in calibration only. CI took 89 min 1 s
+   and 176 CPU-minutes confined to two cores (for its first 40 minutes cores 2 to 7 ran the
+   cost table's benches), and @@EIGHT@@ on eight cores.
+
+Tried and left out: .options bypass=1 (the held error at tt moved from 0.342 to 0.440 mV),
+KLU in the operating-point benches (slower), no tick sources at all (Icarus stopped with a
+time reversal), and more Newton iterations, nodesets or other gmin factors for the operating
+points (no gain). The figures of attempt 3's CI run were compared with those of the CI run of
+7eea5be row by row, and all 214 that both runs have lie within 0.01 mV or 1%, most of them
+to the last printed digit. In attempt 2 one moved further, as said above.

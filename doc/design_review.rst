@@ -104,8 +104,11 @@ margins on the schematics), and anything not built yet stands in signoff/pending
      - 21 hold decks of 2 to 4 minutes each make CI about an hour on two cores.
      - moderate
      - A 90 s budget for one hold deck at tt, a digital clock into the logic, only the
-       needed nodes saved.
-     - CI log, run times in the datasheet.
+       needed nodes saved. With every block drawn the budget became 120 s for the deck and
+       25 and 90 minutes for CI on eight and two cores, with KLU in the transient benches and
+       a cost table for every bench.
+     - CI log, the cost table and the three attempts on CI time in the design notes (CI
+       cost).
    * - C1
      - A part that needs 20 mV of correction is calibrated at 0 C and then used at 85 C. With
        0.71 mV steps cold and 0.75 mV hot the same code corrects 1.1 mV more, which added

@@ -148,7 +148,7 @@ def acquisition_plot(run, path, plt):
 def offset_plot(run, path, plt):
     figure, axes = plt.subplots(figsize=(5, 3.2))
     for group, label in ((1, "0 C"), (2, "85 C")):
-        rows = np.loadtxt(Path(run) / "spec" / "model" / "tt" / f"offset_{group}" / "model_offset_low.txt", ndmin=2)
+        rows = np.loadtxt(Path(run) / "spec" / "model_draws" / "tt" / f"offset_{group}" / "model_offset_low.txt", ndmin=2)
         if rows.shape != (64, 2):
             raise MeasureError(f"the offset table at {label} holds {rows.shape}, expected 64 rows of 2")
         axes.plot(rows[:, 0], rows[:, 1] * 1e3, label=label, linewidth=0.9)

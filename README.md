@@ -27,11 +27,12 @@ a 0.2 to 0.7 V setpoint.
 ## Results
 
 The figures below come from ngspice in two runs of the same configuration,
-signoff/grest.toml. The extracted columns are the CI run of `signoff run`, where every analog
-block (grest_core with the switch, hold capacitor and buffer, grest_comparator and
-grest_trimdac) is simulated as extracted from its layout. Only the routes of grest_cell
-between the blocks and the kit buffers on the logic pins are estimates. The schematic columns are `signoff sim --schematic` of the same
-benches on the same commit. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C)
+signoff/grest.toml. The extracted columns are the CI run of commit dde85c7 (`bash .ci/run` on
+a clean clone confined to two cores), where every analog block (grest_core with the switch,
+hold capacitor and buffer, grest_comparator and grest_trimdac) is simulated as extracted from
+its layout. Only the routes of grest_cell between the blocks and the kit buffers on the logic
+pins are estimates. The schematic columns are `signoff sim --schematic` of the same benches on
+the same commit. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C)
 and ff_hot (1.98 V, 85 C, low R and C). A mismatch sample draws other values in the flat
 extracted netlist than in the schematic, so the sample figures of the two columns are two
 sets of draws. The model column is the real-number model on the hold deck's own sequence at
@@ -40,33 +41,33 @@ extracted blocks.
 
 | Figure | Limit | tt sch | tt ext | tt model | ss_cold sch | ss_cold ext | ff_hot sch | ff_hot ext | Bench |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| Held error, 0.2 to 0.7 V, after calibration | 2 mV | 0.62 | 0.35 | 0.378 | 0.24 | 0.72 | 0.12 | 0.64 | hold |
-| Held error, worst of 6 mismatch samples | 2 mV | 0.57 | 0.65 | | 0.67 | 0.59 | 0.53 | 0.68 | hold |
-| Offset at 0.45 V after trim, worst of 6 samples | 1 mV | 0.29 | 0.48 | | 0.48 | 0.26 | 0.41 | 0.39 | hold |
-| Offset at 0.45 V before trim, worst of 6 samples (reported) | none | 8.19 | 4.92 | | 8.11 | 4.70 | 8.74 | 5.60 | hold |
-| Calibration | 64 cycles | 55 | 55 | | 55 | 55 | 55 | 55 | hold |
-| Acquisition, 0.5 V step to 1 mV, 0.5 pF (worst of 0 and 85 C) | 500 ns | 158 | 166 | | 185 | 194 | 132 | 140 | acquisition |
-| Droop over 100 us at 85 C | 1 mV (stretch 0.2) | 0.135 | 0.144 | | 0.151 | 0.165 | 0.127 | 0.131 | droop |
-| Rejection of 20 mV at 1 MHz on vdd | 30 dB | 44.4 | 44.6 | | 47.4 | 47.6 | 41.8 | 42.1 | psrr |
-| Rejection at 10 MHz (stretch) | 30 dB | 38.7 | 34.2 | | 37.2 | 33.6 | 37.8 | 33.2 | psrr |
-| Buffer phase margin, 0.5 pF | 60 deg | 81.1 | 80.6 | | 83.9 | 83.4 | 77.5 | 77.0 | stability |
-| Supply current, refresh every 10 us | 100 uA | 79.2 | 79.1 | | | | | | current |
+| Held error, 0.2 to 0.7 V, after calibration | 2 mV | 0.63 | 0.34 | 0.383 | 0.24 | 0.72 | 0.13 | 0.62 | hold |
+| Held error, worst of 6 mismatch samples | 2 mV | 0.43 | 0.79 |  | 0.39 | 0.62 | 0.44 | 0.86 | hold |
+| Offset at 0.45 V after trim, worst of 6 samples | 1 mV | 0.29 | 0.46 |  | 0.27 | 0.41 | 0.38 | 0.58 | hold |
+| Offset at 0.45 V before trim, worst of 6 samples (reported) | none | 7.96 | 4.77 |  | 7.81 | 4.59 | 8.60 | 5.53 | hold |
+| Calibration | 64 cycles | 55 | 55 |  | 55 | 55 | 55 | 55 | hold |
+| Acquisition, 0.5 V step to 1 mV, 0.5 pF (worst of 0 and 85 C) | 500 ns | 157 | 165 |  | 185 | 193 | 132 | 139 | acquisition |
+| Droop over 100 us at 85 C | 1 mV (stretch 0.2) | 0.135 | 0.144 |  | 0.151 | 0.165 | 0.127 | 0.131 | droop |
+| Rejection of 20 mV at 1 MHz on vdd | 30 dB | 44.4 | 44.5 |  | 47.4 | 47.5 | 41.8 | 42.1 | psrr |
+| Rejection at 10 MHz (stretch) | 30 dB | 38.8 | 33.1 |  | 37.3 | 32.7 | 37.9 | 32.0 | psrr |
+| Buffer phase margin, 0.5 pF | 60 deg | 80.9 | 80.4 |  | 83.7 | 83.2 | 77.3 | 76.8 | stability |
+| Supply current, refresh every 10 us | 100 uA | 79.3 | 79.2 |  |  |  |  |  | current |
 
 The project's own rows, from the same CI run (every block extracted):
 
 | Figure | Limit | Result | Bench |
 | --- | --- | --- | --- |
-| Held error at 85 C after calibrating at 0 C, tt, 6 samples | 2 mV | 0.57 to 1.10 | warmup |
-| Held error at 0 C after calibrating at 85 C, tt, 6 samples | 2 mV | 0.42 to 0.96 | warmup |
-| Mean trim step, every corner at 0 and 85 C | 0.71 to 0.75 mV | 0.713 to 0.847 (missed) | trim |
-| Largest step between neighbouring codes | 0.75 mV | 0.731 to 0.872 (missed) | trim |
-| Trim range below and above code 32 | 22 mV | 22.0 to 27.2 | trim |
-| Error of the step from code 31 to 32, tt, 6 samples | 0.15 step | -0.142 to 0.049 | trim |
-| Quarter-step shift while cal is high | -0.3 to -0.2 step | -0.243 to -0.241 | trim |
-| Change of any correction within 22 mV from 0 to 85 C | 0.25 mV | 0.053 to 0.150 | trim |
-| Change of the mean step from 0 to 85 C | 1% | 0.08 to 0.42 | trim |
-| Comparator noise, .noise estimate | 0.1 mV rms | 0.057 to 0.098 | comparator |
-| Comparator kick left at the decision | 100 uV | 1.6 to 7.8 | comparator |
+| Held error at 85 C after calibrating at 0 C, tt, 6 samples | 2 mV | 0.45 to 1.47 | warmup |
+| Held error at 0 C after calibrating at 85 C, tt, 6 samples | 2 mV | 0.37 to 0.97 | warmup |
+| Mean trim step, every corner at 0 and 85 C | 0.71 to 0.75 mV | 0.713 to 0.833 (missed, out of reach) | trim |
+| Largest step between neighbouring codes | 0.75 mV | 0.727 to 0.853 (missed, out of reach) | trim |
+| Trim range below and above code 32 | 22 mV | 22.1 to 26.7 | trim |
+| Error of the step from code 31 to 32, tt, 6 samples | 0.15 step | -0.153 to 0.028 (missed) | trim |
+| Quarter-step shift while cal is high | -0.3 to -0.2 step | -0.243 to -0.242 | trim |
+| Change of any correction within 22 mV from 0 to 85 C | 0.25 mV | 0.016 to 0.134 | trim |
+| Change of the mean step from 0 to 85 C | 1% | -0.46 to -0.03 | trim |
+| Comparator noise, .noise estimate | 90 uV rms | 44.5 to 72.0 | comparator |
+| Comparator kick left at the decision | 100 uV | 1.1 to 13.9 | comparator |
 | Longest time of any device above 1.98 V, ff_hot | 10 ns | 2.16 | stress |
 
 The drawn core (signoff/grest_core.toml) has no DRC error, matches its schematic in LVS,
@@ -79,27 +80,31 @@ The real-number model, the calibration logic and its flow, from the same CI run:
 
 | Figure | Limit | Result | Bench |
 | --- | --- | --- | --- |
-| Worst held error, model against the hold deck at tt, at the transistors' code | 0.3 mV | 0.029 | model |
+| Worst held error, model against the hold deck at tt, at the transistors' code | 0.3 mV | 0.040 | model |
 | Trim code of the hold deck and of the model's own search | reported | 34 and 34 | model |
-| 64-level transfer, worst held error (model) | 2 mV | 0.335 | model |
-| Held error, worst of 1,000 model parts with mismatch, comparator noise and kT/C | 2 mV | 1.08 (median 0.56) | model_draws |
-| Held error after a 64 us array round at 85 C, worst of 1,000 parts | 2 mV | 1.05 | model_draws |
-| Held error at 85 C of parts calibrated at 0 C, worst of 1,000 | 2 mV | 1.48 | model_draws |
+| 64-level transfer, worst held error (model) | 2 mV | 0.369 | model |
+| Held error, worst of 1,000 model parts with mismatch, comparator noise and kT/C | 2 mV | 1.16 (median 0.57) | model_draws |
+| Held error after a 64 us array round at 85 C, worst of 1,000 parts | 2 mV | 1.08 | model_draws |
+| Held error at 85 C of parts calibrated at 0 C, worst of 1,000 | 2 mV | 1.59 | model_draws |
 | Logic testbench failures (Icarus, around the model) | 0 | 0 | logic |
 | Output bits of grest_ctrl unknown after reset | 0 | 0 | logic |
 | Routed grest_ctrl on sky130hd: violations | 0 | 0 | flow |
 | Setup and hold slack, slow and fast corners, 5% derate | 0 ns | 73.2 and 0.105 | flow |
 
-The model's parts draw a buffer offset (3.5 mV sigma), a comparator offset (3.0 mV), a scale
-of the whole trim DAC (11% sigma, set by its replica) and a residual for each bit, from ten
-mismatch runs of the block deck, and a comparator noise (69 uV rms, .noise estimate) and kT/C
-(43 uV rms on the extracted 2.21 pF) at every strobe and sample.
+The model's parts draw a buffer offset (3.5 mV sigma), a comparator offset (2.1 mV), a scale
+of the whole trim DAC (11.9% sigma, set by its replica) and a residual for each bit, from ten
+mismatch runs of the block deck, and a comparator noise (53 uV rms, .noise estimate at tt) and
+kT/C (43 uV rms on the extracted 2.21 pF) at every strobe and sample.
 
-Two trim rows are not met after three recorded attempts, because the step follows the poly
-resistor's corner, and they stand in signoff/pending with their figures. The refresh array is
-later work, and the rule for its reset sequencer is listed there too. One hold deck on the
-extracted core takes about 100 s at tt on one thread, over its 90 s budget
-(doc/design_notes.rst). The whole CI run took 14 minutes on 8 cores.
+Two trim rows are not met after three recorded attempts (doc/attempts/), because the step
+follows the poly resistor's corner. They print as unmet and out of reach, and stand in
+signoff/pending with their figures. trim_carry misses by 0.003 step in one of its twelve
+mismatch runs and stands there too, with its cause. The refresh array is later work, and the
+rule for its reset sequencer is listed there as well.
+
+One hold deck at tt takes 103 s of CPU on one thread of an idle machine (median of two runs). The whole CI run took 89 minutes
+(176 CPU-minutes) confined to two cores and @@EIGHT@@ on eight cores, and the design notes
+keep a table of what each bench costs (CI cost).
 
 Outside CI, `make crossed` runs the shortest bench of each block at ten crossings of supply,
 temperature and process (signoff/crossed/). The whole cell meets every locked row at all of
@@ -120,8 +125,8 @@ signoff/pending with their causes (doc/design_notes.rst, crossed corners).
 | Supply current at typical | signoff/grest.toml | current: supply_current |
 | Buffer stability, every bias derived from the 10 uA input (power-up in every hold run) | signoff/grest.toml | stability, hold |
 | Drawn core: DRC, LVS, common-centroid pair | signoff/grest_core.toml | layout checks, fault_layout_pair |
-| Drawn comparator: DRC, LVS, residual offset after the swap at 0 and 85 C | signoff/grest_comparator.toml | layout checks, comparator_offset: residual_offset, swapped_offset |
-| Drawn trim DAC: DRC, LVS, monotonic at 0 and 85 C | signoff/grest_trimdac.toml | layout checks, trimdac_monotonic: monotonic, fault_dac_unit |
+| Drawn comparator: DRC, LVS, residual offset after the swap at 0 and 85 C, six mismatch samples at tt and every corner without | signoff/grest_comparator.toml | layout checks, comparator_offset: residual_offset, swapped_offset, residual_offset_corners, swapped_offset_corners |
+| Drawn trim DAC: DRC, LVS, monotonic at 0 and 85 C, every corner and six mismatch samples at tt | signoff/grest_trimdac.toml | layout checks, trimdac_monotonic: monotonic, monotonic_mismatch, fault_dac_unit |
 | Model agreement, 64-level transfer, many draws, array round, cold to hot | signoff/grest.toml | model: model_agreement, model_transfer; model_draws: model_held_error, model_array_round, model_cold_hot |
 | Logic testbench and reset test | signoff/grest.toml | logic: logic_bench, logic_reset |
 | Stock OpenROAD flow, slow and fast, 5% derate | signoff/grest.toml | flow: flow_violations, flow_setup_slack, flow_hold_slack |
@@ -205,6 +210,8 @@ one cell's reset at a time and keep the line at mid-scale until that cell's cal_
 
 - doc/design_review.rst: the review of the plan, each finding with its fix and the run that
   covers it.
+- doc/attempts/: the records of the three trim DAC designs, which the two unmet trim rows
+  name as out of reach.
 - doc/design_notes.rst: the design failures met while the cells were built and drawn, with
   cause and fix.
 - doc/datasheet.rst: pins, operating conditions, results with schematic, extracted and
@@ -218,6 +225,6 @@ one cell's reset at a time and keep the line at mid-scale until that cell's cal_
 | --- | --- |
 | Real-number model of the hold cell | model/grest_model.sv |
 | Model on the hold deck's sequence, and on many parts | model/grest_hold_tb.sv, model/grest_draws_tb.sv |
-| Model benches, model (agreement and transfer) and model_draws (mismatch runs and 1,000 parts), each with its own block runs | grest/model_bench.py, benches/model_offset.sp, benches/model_hold.sp |
+| Model benches, model (agreement and transfer, block runs at the run temperature) and model_draws (mismatch runs and 1,000 parts, block runs at 0 C, the run temperature and 85 C), each with its own block runs | grest/model_bench.py, benches/model_offset.sp, benches/model_hold.sp |
 | Logic testbench and reset test | logic/grest_ctrl_tb.sv, logic/grest_ctrl_reset_tb.sv, grest/logic.py |
 | OpenROAD flow of grest_ctrl | flow/run_flow.sh, flow/config.mk, flow/grest_ctrl.sdc |
