@@ -725,7 +725,12 @@ Three attempts were made on CI time, each measured on a clean clone with an empt
 3. dde85c7: operating points straight to gmin stepping, the trim bench's mismatch runs at
    the carry's four codes, and the 100 ps ticks kept in calibration only. CI took 89 min 1 s
    and 176 CPU-minutes confined to two cores (for its first 40 minutes cores 2 to 7 ran the
-   cost table's benches), and @@EIGHT@@ on eight cores.
+   cost table's benches), and 25 min 23 s and 178 CPU-minutes on eight cores (a clean clone
+   of 9cdf38f, the same code with its documents). The two-core run is within its 90 minutes,
+   and the eight-core run is 23 s over its 25 minutes. Its spec check took 21 min 38 s and its
+   faults 3 min 16 s. In the last two minutes of the spec check its simulations kept about six
+   cores and then one busy, while the last warm-up samples (four decks in a row each) and the
+   last trim runs ran out.
 
 Tried and left out: .options bypass=1 (the held error at tt moved from 0.342 to 0.440 mV),
 KLU in the operating-point benches (slower), no tick sources at all (Icarus stopped with a
