@@ -2,7 +2,7 @@
 .include ../spice/grest_core.spice
 .include drivers.spice
 * Each operating point goes straight to gmin stepping. The direct Newton attempt that
-* comes first never converges on these circuits and cost a third to half of the run.
+* comes first never converges on these circuits, and it cost a fifth to half of the run.
 .options reltol=1e-6 noopiter
 
 vsup vdd 0 {vdd}

@@ -1,7 +1,7 @@
 * follower error and saturation margins at the ends of the range, trim at code 32
 .include drivers.spice
 * Each operating point goes straight to gmin stepping. The direct Newton attempt that
-* comes first never converges on these circuits and cost a third to half of the run.
+* comes first never converges on these circuits, and it cost a fifth to half of the run.
 .options reltol=1e-6 vntol=1e-9 noopiter
 
 vsup vdd 0 {vdd}

@@ -1,7 +1,7 @@
 * grest_trimdac alone: differential output current over codes 0 to 63
 .include drivers.spice
 * Each operating point goes straight to gmin stepping. The direct Newton attempt that
-* comes first never converges on these circuits and cost a third to half of the run.
+* comes first never converges on these circuits, and it cost a fifth to half of the run.
 .options noopiter
 
 vsup vdd 0 {vdd}
