@@ -32,6 +32,10 @@ TAIL_START, TAIL_END, LINE_STEP = 150e-9, 2.4e-6, 2.5e-6
 DROOP_START, DROOP_END = 3.5e-6, 5.1e-6
 TAU_GRID = np.geomspace(30e-9, 3e-6, 61)
 
+# array runs: whole arrays of 64 parts, each mode split into this many runs side by side
+ARRAY_CELLS = 64
+ARRAY_CHUNKS = 4
+
 
 # headers and decks
 
@@ -217,17 +221,32 @@ def write_parameters(path, items):
                             for name, values in items))
 
 
-def icarus(folder, top, label, arguments):
-    sources = [ROOT / "model" / "grest_model.sv", ROOT / "model" / f"{top}.sv", ROOT / "rtl" / "grest_ctrl.sv"]
+MODEL_SOURCES = {
+    "grest_draws_tb": ["rtl/grest_ctrl.sv"],
+    "grest_hold_tb": ["rtl/grest_ctrl.sv"],
+    "grest_rounds_tb": ["rtl/grest_ctrl.sv", "rtl/grest_sequencer.sv", "rtl/grest_array.sv"],
+}
+
+
+def compile_model(folder, top):
+    sources = [ROOT / "model" / "grest_model.sv", ROOT / "model" / f"{top}.sv", *(ROOT / source for source in MODEL_SOURCES[top])]
     binary = folder / f"{top}.vvp"
     built = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(binary), *map(str, sources)], capture_output=True, text=True)
     if built.returncode != 0:
         raise MeasureError(f"iverilog failed on {top}: {built.stderr.strip()}")
+    return binary
+
+
+def run_model(folder, binary, label, arguments):
     done = subprocess.run(["vvp", "-n", str(binary), *arguments], cwd=folder, capture_output=True, text=True)
     (folder / f"{label}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or re.search(r"(?m)^(FATAL|ERROR)|\$fatal", done.stdout + done.stderr):
-        raise MeasureError(f"the model run {top} failed: {(done.stdout + done.stderr).strip()[-300:]}")
+        raise MeasureError(f"the model run {binary.stem} failed: {(done.stdout + done.stderr).strip()[-300:]}")
     return done.stdout
+
+
+def icarus(folder, top, label, arguments):
+    return run_model(folder, compile_model(folder, top), label, arguments)
 
 
 def parts(output, expected):
@@ -235,6 +254,59 @@ def parts(output, expected):
     if len(rows) != expected or f"done {expected}" not in output:
         raise MeasureError(f"the draws run printed {len(rows)} parts, expected {expected}")
     return np.array([float(worst) for _, _, worst in rows]) * 1e3
+
+
+def cell_values(output, label, first, count, columns=2):
+    """{part: value} of the lines "label part [code] value" of an array run of count parts from first."""
+    pattern = rf"(?m)^{label} (\d+) (\S+)$" if columns == 1 else rf"(?m)^{label} (\d+) \d+ (\S+)$"
+    rows = re.findall(pattern, output)
+    try:
+        values = {int(part): float(value) for part, value in rows}
+    except ValueError as error:
+        raise MeasureError(f"the array run printed an unreadable {label} line: {error}")
+    if len(rows) != count or set(values) != set(range(first, first + count)) or f"done {count}" not in output:
+        raise MeasureError(f"the array run printed {len(rows)} {label} lines for parts {first} to {first + count - 1}")
+    return values
+
+
+def array_figures(folder, common, draws, jobs):
+    """The sequencer with 64 models over whole arrays of parts at 85 C: held error over rounds and
+    the longest refresh interval with back-to-back recalibration requests, and parts calibrated at
+    0 C, then recalibrated one a round at 85 C."""
+    arrays = -(-draws // ARRAY_CELLS)
+    binary = compile_model(folder, "grest_rounds_tb")
+    chunk = -(-arrays // ARRAY_CHUNKS)
+    runs = [(mode, first, min(chunk, arrays - first)) for mode in ("recal", "round") for first in range(0, arrays, chunk)]
+
+    def simulate(run):
+        mode, first, count = run
+        output = run_model(folder, binary, f"{mode}_{first}", common + [f"+mode={mode}", f"+first_array={first}", f"+arrays={count}"])
+        return mode, first * ARRAY_CELLS, count * ARRAY_CELLS, output
+
+    merged = {"round": {}, "interval": {}, "hot": {}, "recal": {}}
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        for mode, first, count, output in pool.map(simulate, runs):
+            if mode == "round":
+                merged["round"].update(cell_values(output, "part", first, count))
+                merged["interval"].update(cell_values(output, "interval", first, count, columns=1))
+            else:
+                merged["hot"].update(cell_values(output, "hot", first, count))
+                merged["recal"].update(cell_values(output, "part", first, count))
+    round_mv, hot_mv, recal_mv = (np.array(list(merged[key].values())) * 1e3 for key in ("round", "hot", "recal"))
+    intervals_us = np.array(list(merged["interval"].values())) / 1e3
+    if np.min(intervals_us) <= 0:
+        raise MeasureError("a cell of the array run was never refreshed twice")
+    return {
+        "array_parts": arrays * ARRAY_CELLS,
+        "array_round_p50_mv": float(np.percentile(round_mv, 50)),
+        "array_round_p99_mv": float(np.percentile(round_mv, 99)),
+        "array_round_max_mv": float(np.max(round_mv)),
+        "refresh_interval_max_us": float(np.max(intervals_us)),
+        "array_cold_hot_max_mv": float(np.max(hot_mv)),
+        "recal_hot_p50_mv": float(np.percentile(recal_mv, 50)),
+        "recal_hot_p99_mv": float(np.percentile(recal_mv, 99)),
+        "recal_hot_max_mv": float(np.max(recal_mv)),
+    }
 
 
 def model_hold(folder, parameters, line, requests, code):
@@ -350,17 +422,14 @@ def run(folder, header, netlist, part, draws, jobs):
 
     # records too long for transient simulation, over many parts
     spread = parts(icarus(model_folder, "grest_draws_tb", "draws", common + [f"+parts={draws}", "+random=1"]), draws)
-    array = parts(icarus(model_folder, "grest_draws_tb", "array", common + [f"+parts={draws}", "+random=1", "+calibration_set=2",
-                                                                   "+hold_set=2", "+hold_ns=64000"]), draws)
     drift = parts(icarus(model_folder, "grest_draws_tb", "cold_hot", common + [f"+parts={draws}", "+random=1", "+calibration_set=1",
                                                                    "+hold_set=2"]), draws)
+    figures.update(array_figures(model_folder, common, draws, jobs))
     figures.update({
         "draws": draws,
         "held_error_p50_mv": float(np.percentile(spread, 50)),
         "held_error_p99_mv": float(np.percentile(spread, 99)),
         "held_error_max_mv": float(np.max(spread)),
-        "array_round_p99_mv": float(np.percentile(array, 99)),
-        "array_round_max_mv": float(np.max(array)),
         "cold_hot_p99_mv": float(np.percentile(drift, 99)),
         "cold_hot_max_mv": float(np.max(drift)),
         "buffer_offset_sigma_mv": sigmas["buffer"] * 1e3,

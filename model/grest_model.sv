@@ -13,7 +13,10 @@
 
 `timescale 1ns / 1ps
 
-module grest_model (
+module grest_model #(
+    // vout is refreshed at every input event and on this grid, for waveforms
+    parameter real UPDATE_NS = 1000.0
+) (
     input  real        v_line,
     input  real        vdd,
     input  logic       sample,
@@ -28,7 +31,6 @@ module grest_model (
     localparam int CODES = 64;
     localparam int POINTS = 5;
     localparam int SETS = 3;
-    localparam real UPDATE_NS = 1000.0;
 
     // tables for the run temperature (set 0), 0 C (set 1) and 85 C (set 2); a file may hold
     // set 0 alone
@@ -68,6 +70,17 @@ module grest_model (
     real    mean_time;
     bit     loaded;
 
+    // terms of the held value that change only with the held input, the code, cal, the
+    // temperature set or the part; they are recomputed when any of those differ
+    integer     part_count;
+    real        held_static;
+    real        held_droop;
+    real        terms_input;
+    logic [5:0] terms_trim;
+    logic       terms_enable;
+    integer     terms_set;
+    integer     terms_part;
+
     initial begin
         temperature_set = 0;
         temperature_sets = 0;
@@ -83,6 +96,8 @@ module grest_model (
         vdd_mean = 1.8;
         mean_time = 0.0;
         loaded = 0;
+        part_count = 0;
+        terms_part = -1;
         cmp = 1'b0;
         vout = 0.0;
     end
@@ -202,11 +217,13 @@ module grest_model (
         for (item = 0; item < ITEMS; item++)
             if (!seen[item] && !(later_set(item) && temperature_sets == 1))
                 $fatal(1, "grest_model: %s has no %0s", path, item_name(item));
+        part_count++;
         loaded = 1;
     endtask
 
     // a new part: mismatch drawn from its own seed, noise drawn from the same stream afterwards
     task automatic new_part(input integer part_seed, input bit with_random_terms);
+        part_count++;
         seed = part_seed;
         random_terms = with_random_terms;
         buffer_offset = random_terms ? buffer_offset_sigma * gauss() : 0.0;
@@ -252,15 +269,29 @@ module grest_model (
         return vs + on_grid(0, temperature_set, vs) + buffer_offset + trim_offset(trim, enable);
     endfunction
 
+    function automatic void held_terms();
+        if (held_input != terms_input || trim !== terms_trim || enable !== terms_enable
+            || temperature_set != terms_set || part_count != terms_part) begin
+            held_static = static_output(held_input);
+            held_droop = on_grid(1, temperature_set, held_input);
+            terms_input = held_input;
+            terms_trim = trim;
+            terms_enable = enable;
+            terms_set = temperature_set;
+            terms_part = part_count;
+        end
+    endfunction
+
     function automatic real held_output(input real now);
         real t, step, value;
         t = now - fall_time;
         step = previous_hold - held_input;
-        value = static_output(held_input);
+        held_terms();
+        value = held_static;
         value += carry[temperature_set] * step;
         value += tail[temperature_set] * step * $exp(-t / tail_ns[temperature_set]);
         value += k_line[temperature_set] * (v_line - held_input);
-        value += on_grid(1, temperature_set, held_input) * t * 1e-9;
+        value += held_droop * t * 1e-9;
         return value;
     endfunction
 

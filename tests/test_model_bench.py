@@ -154,3 +154,62 @@ def test_parts_counts_every_part():
         model_bench.parts(output, 3)
     with pytest.raises(MeasureError):
         model_bench.parts(output.replace("done 2", ""), 2)
+
+
+# array runs
+
+def test_cell_values_reads_each_part():
+    output = "part 64 33 0.001000000\npart 65 31 0.002500000\ndone 2\n"
+    assert model_bench.cell_values(output, "part", 64, 2) == {64: 0.001, 65: 0.0025}
+    assert model_bench.cell_values("interval 3 70700.000\ninterval 4 64000.000\ndone 2\n", "interval", 3, 2, columns=1) == {3: 70700.0, 4: 64000.0}
+
+
+@pytest.mark.parametrize("output", [
+    "part 64 33 0.001\ndone 2\n",                       # a part missing
+    "part 64 33 0.001\npart 66 31 0.002\ndone 2\n",     # a part outside the run
+    "part 64 33 0.001\npart 65 31 0.002\n",             # no end line
+    "part 64 33 0.001\npart 65 31 nan(x)\ndone 2\n",    # garbled value
+    "",
+])
+def test_cell_values_with_missing_or_garbled_lines_fail(output):
+    with pytest.raises(MeasureError):
+        model_bench.cell_values(output, "part", 64, 2)
+
+
+def fake_array_run(worst_chunk, interval_ns=70700.0):
+    """Outputs of the array runs: every part 0.5 mV, one part of the run from array worst_chunk 1.2 mV."""
+    def run(folder, binary, label, arguments):
+        mode = next(a for a in arguments if a.startswith("+mode="))[6:]
+        first = int(next(a for a in arguments if a.startswith("+first_array="))[13:]) * 64
+        count = int(next(a for a in arguments if a.startswith("+arrays="))[8:]) * 64
+        lines = []
+        for part in range(first, first + count):
+            high = part == first + 5 and first // 64 == worst_chunk
+            if mode == "round":
+                lines.append(f"part {part} 32 {0.0012 if high else 0.0005:.9f}")
+                lines.append(f"interval {part} {interval_ns if high else 64000.0:.3f}")
+            else:
+                lines.append(f"hot {part} 30 {0.0014 if high else 0.0006:.9f}")
+                lines.append(f"part {part} 33 {0.0009 if high else 0.0004:.9f}")
+        return "\n".join(lines) + f"\ndone {count}\n"
+    return run
+
+
+@pytest.mark.parametrize("worst_chunk", [0, 12])
+def test_array_figures_take_the_worst_part_of_any_run(monkeypatch, tmp_path, worst_chunk):
+    monkeypatch.setattr(model_bench, "compile_model", lambda folder, top: tmp_path / f"{top}.vvp")
+    monkeypatch.setattr(model_bench, "run_model", fake_array_run(worst_chunk))
+    figures = model_bench.array_figures(tmp_path, [], 1000, 2)
+    assert figures["array_parts"] == 1024
+    assert figures["array_round_max_mv"] == pytest.approx(1.2)
+    assert figures["array_round_p50_mv"] == pytest.approx(0.5)
+    assert figures["refresh_interval_max_us"] == pytest.approx(70.7)
+    assert figures["array_cold_hot_max_mv"] == pytest.approx(1.4)
+    assert figures["recal_hot_max_mv"] == pytest.approx(0.9)
+
+
+def test_array_figures_fail_when_a_cell_was_not_refreshed_twice(monkeypatch, tmp_path):
+    monkeypatch.setattr(model_bench, "compile_model", lambda folder, top: tmp_path / f"{top}.vvp")
+    monkeypatch.setattr(model_bench, "run_model", fake_array_run(4, interval_ns=0.0))
+    with pytest.raises(MeasureError):
+        model_bench.array_figures(tmp_path, [], 1000, 2)
