@@ -1,20 +1,63 @@
-"""Logic bench of grest_ctrl in Icarus: failures of the self-checking bench, unknown outputs after reset."""
+"""Logic benches in Icarus: failures of a self-checking bench, unknown outputs after reset."""
 
+import argparse
 import os
 import re
 import subprocess
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 from .waveform import MeasureError, report
 
 ROOT = Path(__file__).resolve().parent.parent
-BENCHES = {
-    "grest_ctrl_tb": ["model/grest_model.sv", "rtl/grest_ctrl.sv", "logic/grest_ctrl_tb.sv"],
-    "grest_ctrl_reset_tb": ["rtl/grest_ctrl.sv", "logic/grest_ctrl_reset_tb.sv"],
-}
-OUTPUT_BITS = 11
 TIMEOUT_S = 900
+
+
+class Benches(NamedTuple):
+    tool: str
+    bench_name: str
+    reset_name: str
+    bench: str
+    reset_test: str
+    sources: dict
+    bench_line: str
+    reset_line: str
+    output_bits: int
+
+
+CTRL = Benches(
+    tool="logic",
+    bench_name="the logic bench",
+    reset_name="the reset test",
+    bench="grest_ctrl_tb",
+    reset_test="grest_ctrl_reset_tb",
+    sources={
+        "grest_ctrl_tb": ["model/grest_model.sv", "rtl/grest_ctrl.sv", "logic/grest_ctrl_tb.sv"],
+        "grest_ctrl_reset_tb": ["rtl/grest_ctrl.sv", "logic/grest_ctrl_reset_tb.sv"],
+    },
+    bench_line="logic_bench",
+    reset_line="reset_test",
+    output_bits=11,
+)
+
+# sample, strobe, swap and enable of 64 cells, their 6-bit trims, dac_code and ready
+ARRAY = Benches(
+    tool="array_logic",
+    bench_name="the array logic bench",
+    reset_name="the array reset test",
+    bench="grest_array_tb",
+    reset_test="grest_array_reset_tb",
+    sources={
+        "grest_array_tb": ["model/grest_model.sv", "rtl/grest_ctrl.sv", "rtl/grest_sequencer.sv",
+                           "rtl/grest_array.sv", "logic/grest_array_tb.sv"],
+        "grest_array_reset_tb": ["rtl/grest_ctrl.sv", "rtl/grest_sequencer.sv", "rtl/grest_array.sv",
+                                 "logic/grest_array_reset_tb.sv"],
+    },
+    bench_line="array_bench",
+    reset_line="array_reset_test",
+    output_bits=4 * 64 + 6 * 64 + 8 + 1,
+)
 
 
 def summary(text, pattern, bench):
@@ -25,28 +68,30 @@ def summary(text, pattern, bench):
     return [int(number) for number in found[0]]
 
 
-def bench_failures(text):
-    failures, checks = summary(text, r"^logic_bench failures=(\d+) checks=(\d+)$", "the logic bench")
+def bench_failures(text, benches=CTRL):
+    name = benches.bench_name
+    failures, checks = summary(text, rf"^{benches.bench_line} failures=(\d+) checks=(\d+)$", name)
     listed = len(re.findall(r"(?m)^FAIL ", text))
     if checks == 0:
-        raise MeasureError("the logic bench ran no checks")
+        raise MeasureError(f"{name} ran no checks")
     if listed != failures or failures > checks:
-        raise MeasureError(f"the logic bench counts {failures} failures of {checks} checks but lists {listed}")
+        raise MeasureError(f"{name} counts {failures} failures of {checks} checks but lists {listed}")
     return failures
 
 
-def unknown_outputs(text):
-    unknown, bits = summary(text, r"^reset_test unknown_outputs=(\d+) bits=(\d+)$", "the reset test")
+def unknown_outputs(text, benches=CTRL):
+    name = benches.reset_name
+    unknown, bits = summary(text, rf"^{benches.reset_line} unknown_outputs=(\d+) bits=(\d+)$", name)
     listed = len(re.findall(r"(?m)^UNKNOWN ", text))
-    if bits != OUTPUT_BITS:
-        raise MeasureError(f"the reset test checked {bits} output bits, expected {OUTPUT_BITS}")
+    if bits != benches.output_bits:
+        raise MeasureError(f"{name} checked {bits} output bits, expected {benches.output_bits}")
     if listed != unknown or unknown > bits:
-        raise MeasureError(f"the reset test counts {unknown} unknown outputs but lists {listed}")
+        raise MeasureError(f"{name} counts {unknown} unknown outputs but lists {listed}")
     return unknown
 
 
-def figures(bench_text, reset_text):
-    return {"failures": bench_failures(bench_text), "unknown_outputs": unknown_outputs(reset_text)}
+def figures(bench_text, reset_text, benches=CTRL):
+    return {"failures": bench_failures(bench_text, benches), "unknown_outputs": unknown_outputs(reset_text, benches)}
 
 
 def tool(command, folder, log):
@@ -69,21 +114,25 @@ def simulate(folder, name):
     return tool(["vvp", "-n", f"{name}.vvp"], folder, f"{name}.log")
 
 
-def measure(folder):
-    for name, sources in BENCHES.items():
+def measure(folder, benches=CTRL):
+    for name, sources in benches.sources.items():
         compile_bench(folder, name, sources)
-    return figures(simulate(folder, "grest_ctrl_tb"), simulate(folder, "grest_ctrl_reset_tb"))
+    return figures(simulate(folder, benches.bench), simulate(folder, benches.reset_test), benches)
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
+def main(argv=()):
+    parser = argparse.ArgumentParser(prog="python3 -m grest.logic")
+    parser.add_argument("--array", action="store_true", help="run the benches of grest_array instead of grest_ctrl")
+    benches = ARRAY if parser.parse_args(argv).array else CTRL
+
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / benches.tool).resolve()
     try:
         folder.mkdir(parents=True, exist_ok=True)
     except OSError as error:
-        print(f"logic: {error}", file=sys.stderr)
+        print(f"{benches.tool}: {error}", file=sys.stderr)
         return 1
-    return report("logic", lambda: measure(folder))
+    return report(benches.tool, lambda: measure(folder, benches))
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))
