@@ -3,7 +3,7 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := grest_bootswitch grest_holdcap grest_buffer grest_comparator grest_trimdac
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-COSIM    := build/rtl/grest_ctrl_cosim.vvp
+COSIM    := build/rtl/grest_ctrl_cosim.vvp build/rtl/grest_array_cosim.vvp
 CONFIG   := signoff/grest.toml
 JOBS     ?= $(shell nproc)
 
@@ -20,7 +20,11 @@ build/xschem/%.spice: xschem/%.sch
 
 rtl: $(COSIM)
 
-$(COSIM): rtl/grest_ctrl.sv rtl/grest_ctrl_cosim.sv
+build/rtl/grest_ctrl_cosim.vvp: rtl/grest_ctrl.sv rtl/grest_ctrl_cosim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $^
+
+build/rtl/grest_array_cosim.vvp: rtl/grest_ctrl.sv rtl/grest_sequencer.sv rtl/grest_array.sv rtl/grest_array_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
 
@@ -109,6 +113,15 @@ layout-png: $(BLOCKS:%=doc/%_layout.png)
 
 doc/%_layout.png: build/layout/%.gds
 	$(PYTHON_EXE) -c "$$LAYOUT_PNG" $< $@
+
+# Three cells of the array on one shared line, at the three corners, outside CI
+.PHONY: array array-flow
+array: all
+	signoff sim $(CONFIG) array --corner tt,ss_cold,ff_hot
+
+# grest_sequencer with 64 grest_ctrl through the OpenROAD flow, outside CI
+array-flow:
+	signoff run signoff/array/grest_array_flow.toml
 
 # Real-number model: block runs at tt, the model in Icarus, agreement with the hold deck
 model: all

@@ -222,6 +222,19 @@ Droop window took in the next setpoint
    the comparator's schematic. A unit test puts a kick at every move and holds the fit to its
    known droop and coupling.
 
+Array run of the model at 22 s an array
+   The first run of grest_sequencer with 64 models took 22 s of CPU for each array of 64 parts
+   in Icarus, and the recalibration run is six times as long, which would have made the two
+   array runs of the model_draws bench about 15 CPU-minutes. One update of a model's output
+   cost 65 us, because every call worked out the code's offset (six bit weights) and both
+   setpoint tables again, and all 64 models update at every move of the line. The model now
+   keeps the held value's static terms until the held input, the code, cal, the temperature
+   set or the part changes, and the array bench turns off the model's 1 us refresh grid,
+   because it reads every output through update() at its probes. An update then costs 17 us,
+   and the two runs take 7.7 and 29 s an array (1.6 minutes for 1,024 parts of each on six
+   threads). The model's other runs (many draws, cold to hot, the 64-level transfer and the
+   hold deck's sequence) print the same output to the last digit before and after.
+
 Buffer
 ------
 
@@ -557,7 +570,8 @@ CI cost
 CI runs every configuration in signoff/ whole, and may run on a machine with two cores, where
 a run must end within 120 minutes. The budget is 25 minutes on eight cores and 90 minutes on
 two (110 once the array's bench and flow are in). The table gives what each bench, fault and
-configuration costs on commit dde85c7: its runs in one CI run, the CPU time (user plus
+configuration costs on commit dde85c7, with the array's benches and the new model_draws
+figure taken on the final code (each under signoff while two or three other simulations ran): its runs in one CI run, the CPU time (user plus
 system) of one run at tt on one thread, and their product. Each bench was run alone with
 `signoff sim -j 1 CONFIG BENCH --corner tt` under /usr/bin/time, up to six benches side by side on
 cores 2 to 7 while a CI run held cores 0 and 1, so every core was busy and the figures are
@@ -585,10 +599,20 @@ taken off. A command bench counts every simulation that it starts.
      - 257
      - 25.7
    * - grest
-     - model_draws (18 block runs, three model runs of 1,000 parts)
+     - model_draws (18 block runs, two model runs of 1,000 parts, the array runs of 1,024 parts in two modes)
      - 1
-     - 1,880
-     - 31.3
+     - 1,952
+     - 32.5
+   * - grest
+     - array (three cells on one line, at tt)
+     - 1
+     - 939
+     - 15.7
+   * - grest
+     - array_logic, and fault_sequencer_overlap (the same bench)
+     - 2
+     - 40
+     - 1.3
    * - grest
      - model (5 block runs and the hold deck, model runs)
      - 1
@@ -703,7 +727,7 @@ taken off. A command bench counts every simulation that it starts.
      - Total
      - 
      - 
-     - about 188
+     - about 206
 
 The hold deck alone at tt, pinned to one core while the others were busy, takes 136.6 s of
 CPU (median of three whole-process runs) against 166.1 s for the deck of 7eea5be, a ratio

@@ -193,18 +193,23 @@ margins on the schematics), and anything not built yet stands in signoff/pending
        counts seven cycles moves the line while the cell still samples.
      - serious
      - Ten-cycle slot, and the sequencer waits for the cell's sample to rise and fall.
-     - later work (the array), listed in signoff/pending.
+     - array_logic bench (row array_logic_bench), which checks that dac_code never changes
+       while any sample is high, and the array bench on transistors (rows array_held_error
+       and array_move).
    * - R18
      - A recalibrated cell holds mid-scale until its next slot, up to a whole round.
      - serious
      - The cell gets its own slot at its setpoint as soon as its cal_done rises.
-     - later work (the array), listed in signoff/pending.
+     - array_logic bench (row array_logic_bench), which checks that every cell holds its
+       setpoint within one slot of its cal_done, and the array bench, where cell 1 is
+       recalibrated in the second round.
    * - R19
      - Recalibrating the whole array back to back stretches a cell's refresh interval to
        about 430 us.
      - serious
      - At most one recalibration a round, the rest queued (71 us at most).
-     - later work (the array), listed in signoff/pending.
+     - array_logic bench (back-to-back requests, longest refresh interval) and the model
+       bench (row model_array_interval, the sequencer with 64 models over 1,024 parts).
    * - R20
      - Four right decisions at +/-0.5 mV fail good comparators (3 mV offset sigma) and pass a
        0.4 mV shift that keeps its sign across the swap.
@@ -217,12 +222,13 @@ margins on the schematics), and anything not built yet stands in signoff/pending
      - The array bench with three cells cannot run in 10 minutes.
      - moderate
      - A 15-minute budget, tt in CI, the other corners from a make target.
-     - later work (the array), listed in signoff/pending.
+     - array bench at tt in CI (rows array_held_error, array_move, array_cal_cycles), and
+       `make array` for ss_cold and ff_hot, whose figures and run time the design notes keep.
    * - R22
      - An 8-bit DAC code spread evenly over 0.2 to 0.7 V misses the 64 drive levels.
      - moderate
      - One LSB of 0.5 V / 252, so level n is code 4n and mid-scale is code 126.
-     - later work (the array), listed in signoff/pending.
+     - array_logic bench and the array bench, both of which drive the line from dac_code.
 
 Review of the first cut
 -----------------------

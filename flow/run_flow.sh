@@ -1,30 +1,33 @@
 #!/usr/bin/env bash
-# grest_ctrl through the stock OpenROAD flow on sky130hd, from the project root
+# One design (grest_ctrl unless named) through the stock OpenROAD flow on sky130hd, from the project root
 set -euo pipefail
 
+design=${1:-grest_ctrl}
 root=$(pwd)
 flow_home=${FLOW_HOME:-/opt/orfs/flow}
-work=${SIGNOFF_DIR:-$root/build/flow}
+work=${SIGNOFF_DIR:-$root/build/flow/$design}
 
 fail() {
     echo "run_flow.sh: $*" >&2
     exit 1
 }
 
-[ -f flow/config.mk ] && [ -f flow/grest_ctrl.sdc ] && [ -f rtl/grest_ctrl.sv ] || fail "start in the project root"
+[ $# -le 1 ] || fail "one design at most"
+[ -d flow ] && [ -d rtl ] || fail "start in the project root"
+[ -f "flow/$design.mk" ] && [ -f "flow/$design.sdc" ] || fail "no flow/$design.mk and flow/$design.sdc"
 [ -f "$flow_home/Makefile" ] || fail "no OpenROAD-flow-scripts Makefile in $flow_home"
 [ -n "${PDK_ROOT:-}" ] || fail "PDK_ROOT is not set"
 
 mkdir -p "$work"
 work=$(cd "$work" && pwd)
 # The flow's make is incremental: start each run from nothing.
-rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results" "$work/report.tcl"
+rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results" "$work/report.tcl" "$work/src"
 mkdir -p "$work/src"
-cp rtl/grest_ctrl.sv "$work/src/"
+cp rtl/*.sv "$work/src/"
 
 orfs() {
     (cd "$work" && make -f "$flow_home/Makefile" FLOW_HOME="$flow_home" \
-        DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=2 "$@")
+        DESIGN_CONFIG="$root/flow/$design.mk" WORK_HOME="$work" NUM_CORES=2 "$@")
 }
 
 # The whole flow, one step after another, with at most two threads in each tool
@@ -38,7 +41,7 @@ drc=$(python3 -c '
 import json, sys
 value = json.load(open(sys.argv[1])).get("detailedroute__route__drc_errors")
 print(value if isinstance(value, int) else "")
-' "$work/logs/sky130hd/grest_ctrl/base/5_2_route.json") || true
+' "$work/logs/sky130hd/$design/base/5_2_route.json") || true
 [[ $drc =~ ^[0-9]+$ ]] || fail "detailed routing left no count of its violations"
 
 # Electrical and antenna checks and slack of the final layout, in the flow's environment

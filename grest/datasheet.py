@@ -33,8 +33,10 @@ MODEL_ROWS = [
     ("model_agreement", "Worst held error, model against transistors", "at most 0.3 mV"),
     ("model_transfer", "64-level transfer, worst held error", "at most 2 mV"),
     ("model_held_error", "Held error, worst of 1,000 parts", "at most 2 mV"),
-    ("model_array_round", "Held error after a 64 us round at 85 C, worst of 1,000 parts", "at most 2 mV"),
     ("model_cold_hot", "Held error at 85 C of parts calibrated at 0 C, worst of 1,000", "at most 2 mV"),
+    ("model_array_round", "Array at 85 C, held error over rounds with recalibration, worst of 1,024 parts", "at most 2 mV"),
+    ("model_array_interval", "Array at 85 C, longest refresh interval, back-to-back recalibration", "at most 71 us"),
+    ("model_recal_hot", "Held error at 85 C of parts calibrated at 0 C, then recalibrated at 85 C, worst of 1,024", "at most 2 mV"),
 ]
 
 LOGIC_ROWS = [
@@ -43,6 +45,17 @@ LOGIC_ROWS = [
     ("flow_violations", "Routed grest_ctrl, violations", "none"),
     ("flow_setup_slack", "Setup slack, slow and fast, 5% derate", "at least 0 ns"),
     ("flow_hold_slack", "Hold slack, slow and fast, 5% derate", "at least 0 ns"),
+    ("array_logic_bench", "Array logic testbench failures", "none"),
+    ("array_logic_reset", "Array output bits unknown after reset", "none"),
+    ("array_flow_violations", "Routed grest_sequencer with 64 grest_ctrl, violations", "none"),
+    ("array_flow_setup_slack", "Array setup slack, slow and fast, 5% derate", "at least 0 ns"),
+    ("array_flow_hold_slack", "Array hold slack, slow and fast, 5% derate", "at least 0 ns"),
+]
+
+ARRAY_ROWS = [
+    ("array_held_error", "Held error of three cells on one line, end of the second round", "at most 2 mV"),
+    ("array_move", "Largest move of a held cell while the others refresh or recalibrate", "at most 2 mV"),
+    ("array_cal_cycles", "Longest calibration of the three cells", "at most 64 cycles"),
 ]
 
 
@@ -79,7 +92,7 @@ def worst(entries, row):
     """The entry furthest from its limit's side: largest for a max row, smallest for a min row."""
     if not entries:
         return None
-    pick = min if row in ("rejection_1mhz", "rejection_10mhz", "stability", "flow_setup_slack", "flow_hold_slack") else max
+    pick = min if row in ("rejection_1mhz", "rejection_10mhz", "stability") or row.endswith("_slack") else max
     return pick(entries, key=lambda entry: abs(entry[1]) if pick is max else entry[1])
 
 
@@ -209,6 +222,7 @@ def build(run, schematic_run, template, out):
         "RESULTS_TABLE": results_table(extracted, schematic, model),
         "MODEL_TABLE": simple_table(extracted, MODEL_ROWS, "Model"),
         "LOGIC_TABLE": simple_table(extracted, LOGIC_ROWS, "Icarus and OpenROAD"),
+        "ARRAY_TABLE": simple_table(extracted, ARRAY_ROWS, "Extracted, tt"),
         "MODEL_CODE": f"{model['model_code']:.0f}", "TRANSISTOR_CODE": f"{model['transistor_code']:.0f}",
         "DRAWS_P50": f"{model['held_error_p50_mv']:.2f}", "DRAWS_P99": f"{model['held_error_p99_mv']:.2f}",
     }

@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .held_error import TRIM_PINS, hold_errors, logic_edges, trim_code_at
@@ -109,15 +110,20 @@ def ngspice(folder, name, text):
 def run(folder, header, netlist, cold, hot, hold, holds):
     hold_deck = (ROOT / "benches" / "hold.sp").read_text()
     warm_deck = (ROOT / "benches" / "warmup_hold.sp").read_text()
-    figures = {}
-    for calibrated, held, name in ((cold, hot, "cold_hot"), (hot, cold, "hot_cold")):
+
+    def calibrate_and_hold(calibrated, held, name):
         place = folder / name
         place.mkdir(exist_ok=True)
         ngspice(place, "cal.sp", compose(calibration_deck(hold_deck), at_temperature(header, calibrated), netlist, place))
         code = trim_code(read_raw(place / "cal.raw"))
         ngspice(place, "hold.sp", compose(forced_deck(warm_deck, code), at_temperature(header, held), netlist, place))
-        figures[f"code_{name}"] = code
-        figures[f"held_error_{name}_mv"] = held_error(read_raw(place / "warmup_hold.raw"), hold, holds)
+        return {f"code_{name}": code, f"held_error_{name}_mv": held_error(read_raw(place / "warmup_hold.raw"), hold, holds)}
+
+    # the two directions side by side, one ngspice thread each, so a sample ends in half the time
+    figures = {}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        for result in pool.map(lambda job: calibrate_and_hold(*job), ((cold, hot, "cold_hot"), (hot, cold, "hot_cold"))):
+            figures.update(result)
     return figures
 
 

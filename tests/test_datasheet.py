@@ -56,3 +56,13 @@ def test_printed_figures(tmp_path):
     log.write_text("nothing\n")
     with pytest.raises(MeasureError):
         datasheet.printed_figures(log)
+
+
+@pytest.mark.parametrize("entries", [
+    [("tt", 0.4, "extracted"), ("tt", -0.2, "extracted")],
+    [("tt", -0.2, "extracted"), ("tt", 0.4, "extracted")],
+])
+def test_worst_slack_of_any_flow_is_the_smallest(entries):
+    assert datasheet.worst(entries, "array_flow_setup_slack")[1] == -0.2
+    assert datasheet.worst(entries, "flow_hold_slack")[1] == -0.2
+    assert datasheet.worst(entries, "array_move")[1] == 0.4

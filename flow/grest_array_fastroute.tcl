@@ -1,0 +1,8 @@
+# Most of met1 stays free for pin access: with the platform's 20% on every layer, detailed routing
+# started from twice as many met1 shorts and took much longer to converge.
+set_global_routing_layer_adjustment met1 0.7
+set_global_routing_layer_adjustment met2 0.4
+set_global_routing_layer_adjustment met3-met5 0.2
+
+set_routing_layers -clock $::env(MIN_CLK_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)

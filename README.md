@@ -129,12 +129,15 @@ signoff/pending with their causes (doc/design_notes.rst, crossed corners).
 | Drawn core: DRC, LVS, common-centroid pair | signoff/grest_core.toml | layout checks, fault_layout_pair |
 | Drawn comparator: DRC, LVS, residual offset after the swap at 0 and 85 C, six mismatch samples at tt and every corner without | signoff/grest_comparator.toml | layout checks, comparator_offset: residual_offset, swapped_offset, residual_offset_corners, swapped_offset_corners |
 | Drawn trim DAC: DRC, LVS, monotonic at 0 and 85 C, every corner and six mismatch samples at tt | signoff/grest_trimdac.toml | layout checks, trimdac_monotonic: monotonic, monotonic_mismatch, fault_dac_unit |
-| Model agreement, 64-level transfer, many draws, array round, cold to hot | signoff/grest.toml | model: model_agreement, model_transfer; model_draws: model_held_error, model_array_round, model_cold_hot |
+| Model agreement, 64-level transfer, many draws, cold to hot | signoff/grest.toml | model: model_agreement, model_transfer; model_draws: model_held_error, model_cold_hot |
+| Array on the model: the sequencer with 64 models over 1,024 parts at 85 C, refresh interval, recalibration hot | signoff/grest.toml | model_draws: model_array_round, model_array_interval, model_recal_hot |
 | Logic testbench and reset test | signoff/grest.toml | logic: logic_bench, logic_reset |
 | Stock OpenROAD flow, slow and fast, 5% derate | signoff/grest.toml | flow: flow_violations, flow_setup_slack, flow_hold_slack |
-| Planted faults (two in circuits, one in the layout, one in the logic, one in the drawn DAC) | signoff/grest.toml, signoff/grest_core.toml, signoff/grest_trimdac.toml | fault_miller, fault_switch_on, fault_switch_on_model, fault_layout_pair, fault_logic_search_b, fault_dac_unit |
+| Array logic testbench and reset test | signoff/grest.toml | array_logic: array_logic_bench, array_logic_reset, fault_sequencer_overlap |
+| Array logic through the stock flow | signoff/grest.toml | array_flow: array_flow_violations, array_flow_setup_slack, array_flow_hold_slack |
+| Three cells on one line on transistors, every block extracted | signoff/grest.toml | array: array_held_error, array_move, array_cal_cycles |
+| Planted faults (two in circuits, one in the layout, two in the logic, one in the drawn DAC) | signoff/grest.toml, signoff/grest_core.toml, signoff/grest_trimdac.toml | fault_miller, fault_switch_on, fault_switch_on_model, fault_layout_pair, fault_logic_search_b, fault_sequencer_overlap, fault_dac_unit |
 | Design review cases | all three | doc/design_review.rst names the row or run of each |
-| 64-cell refresh array | none | later work, listed in signoff/pending (array_reset) |
 
 ## Getting started
 
@@ -145,6 +148,8 @@ signoff/pending with their causes (doc/design_notes.rst, crossed corners).
     make model            # both model benches at tt: block runs, the model in Icarus, agreement, draws
     make datasheet        # doc/datasheet.rst from the last sign-off run and a schematic run
     make crossed          # crossed corners, outside CI
+    make array            # three cells on one line at tt, ss_cold and ff_hot, outside CI
+    make array-flow       # the array logic through the OpenROAD flow
     make test             # measurement unit tests
 
 `make ci` is the test command: it builds the netlists and the logic, runs the unit tests and
@@ -172,6 +177,8 @@ signoff/pending lists what is open and why.
 | grest_core | spice/grest_core.spice, layout/grest_core.tcl | vin vhold vout sample ibias vbn vbp trima trimb vdd vss |
 | grest_cell | spice/grest_cell.spice | vin vout sample strobe swap enable d5 d4 d3 d2 d1 d0 cmp ibias vdd vss |
 | grest_ctrl | rtl/grest_ctrl.sv | clk rst_n refresh cmp, sample strobe swap enable trim[5:0] cal_done |
+| grest_sequencer | rtl/grest_sequencer.sv | clk rst_n wr_en wr_cell[5:0] wr_code[7:0] recal recal_cell[5:0] cal_done[63:0] sample[63:0], cell_rst_n[63:0] refresh[63:0] dac_code[7:0] ready |
+| grest_array | rtl/grest_array.sv | clk rst_n wr_en wr_cell[5:0] wr_code[7:0] recal recal_cell[5:0] cmp[63:0], sample[63:0] strobe[63:0] swap[63:0] enable[63:0] trim[63:0][5:0] dac_code[7:0] ready |
 
 The leaf schematics are the sources and are edited in xschem. `make netlists` writes their
 SPICE netlists into build/xschem/, and `make lvs` joins the core's three leaves with
@@ -205,8 +212,54 @@ request made during calibration waits until it ends.
 
 Each cell must leave reset on its own. Cells that leave a common reset together load the
 shared 1 kohm line with all their hold capacitors at once, and the mid-scale sample misses
-several mV, which the search would trim in. The array sequencer (later work) must release
-one cell's reset at a time and keep the line at mid-scale until that cell's cal_done rises.
+several mV, which the search would trim in. The array sequencer therefore releases one
+cell's reset at a time and keeps the line at mid-scale until that cell's cal_done rises.
+
+## Array
+
+grest_array is the logic of the 64-cell array: one grest_sequencer and a grest_ctrl for each
+cell. With the 64 grest_cell it drives and the shared setpoint DAC, which is outside the IP, it
+makes the array that the switch's controller places. The sequencer drives the DAC's code, each
+cell's reset and each cell's refresh request, and a host writes setpoints and asks for
+recalibrations at any time.
+
+| Port | Direction | Meaning |
+| --- | --- | --- |
+| clk | in | 10 MHz clock of the sequencer and every grest_ctrl |
+| rst_n | in | array reset, active low; every cell is held in reset with it |
+| wr_en, wr_cell[5:0], wr_code[7:0] | in | setpoint write: the code for one cell, taken at the next clock edge |
+| recal, recal_cell[5:0] | in | recalibration request for one cell, taken at the next clock edge |
+| cmp[63:0] | in | each cell's comparator decision |
+| sample, strobe, swap, enable [63:0], trim[63:0][5:0] | out | each cell's control, as grest_ctrl drives one cell |
+| dac_code[7:0] | out | code of the shared DAC, 0.2 V + dac_code x 0.5 V / 252 |
+| ready | out | high once every cell has finished its start-up calibration |
+
+grest_sequencer has the same host ports, takes cal_done[63:0] and sample[63:0] from the
+cells' logic, and drives cell_rst_n[63:0], refresh[63:0], dac_code and ready. Its parameter
+CELLS sets the number of cells (64 in the product, 3 in the transistor bench).
+
+A setpoint of drive level n (0 to 63) is code 4n, so the 64 levels fall on exact codes and
+mid-scale (0.45 V) is code 126. A written code above 252 (0.7 V) is stored as 252. Every
+setpoint is code 126 after reset, and a write takes effect at the cell's next slot.
+
+| Phase | What the sequencer does | Cycles of 10 MHz |
+| --- | --- | --- |
+| Start-up | every cell held in reset; then for each cell in turn: dac_code = 126, release its reset, wait for its cal_done | 64 x 56 = 3,584 |
+| Round | for each cell in turn: dac_code = its setpoint, one cycle for the line, a refresh pulse, wait for its sample to rise and fall, one guard cycle | 64 x 10 = 640 (64 us) |
+| Recalibration | at a slot boundary, if a whole round of slots has run since the last one: dac_code = 126, the cell's reset low for one cycle, wait for its cal_done, then one slot of that cell at its setpoint, then the round goes on | 57 + 10 |
+
+The sequencer never counts grest_ctrl's sample window. It waits for the cell's sample, and
+dac_code only moves while every sample is low. Only one cell ever calibrates at a time, so
+the line carries one hold capacitor's charge at mid-scale. Requests wait in a queue and a
+cell that is already queued is not queued twice. One request is served a round, so no cell
+waits longer than one round, one recalibration and one slot (70.7 us) for its refresh, and
+recalibrating all 64 cells in the background takes 64 rounds (4.5 ms).
+
+A recalibrating cell is out of service for 67 cycles (6.7 us) from its reset to the end of
+its own slot. In that time its output moves by as much as the distance of its setpoint from
+0.45 V plus the trim range, up to 272 mV, so the host must not use that channel. Note that
+the sequencer waits on each cell's sample without a time limit, so a cell whose logic never
+samples stops the rounds.
 
 ## Documents
 
@@ -230,4 +283,7 @@ one cell's reset at a time and keep the line at mid-scale until that cell's cal_
 | Model on the hold deck's sequence, and on many parts | model/grest_hold_tb.sv, model/grest_draws_tb.sv |
 | Model benches, model (agreement and transfer, block runs at the run temperature) and model_draws (mismatch runs and 1,000 parts, block runs at 0 C, the run temperature and 85 C), each with its own block runs | grest/model_bench.py, benches/model_offset.sp, benches/model_hold.sp |
 | Logic testbench and reset test | logic/grest_ctrl_tb.sv, logic/grest_ctrl_reset_tb.sv, grest/logic.py |
-| OpenROAD flow of grest_ctrl | flow/run_flow.sh, flow/config.mk, flow/grest_ctrl.sdc |
+| OpenROAD flow of grest_ctrl and of grest_array | flow/run_flow.sh, flow/grest_ctrl.mk, flow/grest_ctrl.sdc, flow/grest_array.mk, flow/grest_array.sdc |
+| Array logic testbench and reset test | logic/grest_array_tb.sv, logic/grest_array_reset_tb.sv, grest/logic.py |
+| Array on the model, many arrays of 64 parts | model/grest_rounds_tb.sv, grest/model_bench.py |
+| Three cells on transistors, their logic in one d_cosim instance | benches/array.sp, rtl/grest_array_cosim.sv, grest/array.py |
