@@ -117,7 +117,7 @@ doc/%_layout.png: build/layout/%.gds
 # Three cells of the array on one shared line, at the three corners, outside CI
 .PHONY: array array-flow
 array: all
-	signoff sim $(CONFIG) array --corner tt,ss_cold,ff_hot
+	signoff run -j 3 signoff/array/grest_array.toml
 
 # grest_sequencer with 64 grest_ctrl through the OpenROAD flow, outside CI
 array-flow:

@@ -1,5 +1,7 @@
-# Most of met1 stays free for pin access: with the platform's 20% on every layer, detailed routing
-# started from twice as many met1 shorts and took much longer to converge.
+# Global routing layers of grest_array
+
+# Most of met1 stays free for pin access. With the platform's 20% on every layer, global routing
+# put most wires on met1 and met2, and detailed routing began with 11,600 violations in place of 6,500.
 set_global_routing_layer_adjustment met1 0.7
 set_global_routing_layer_adjustment met2 0.4
 set_global_routing_layer_adjustment met3-met5 0.2

@@ -134,7 +134,7 @@ signoff/pending with their causes (doc/design_notes.rst, crossed corners).
 | Logic testbench and reset test | signoff/grest.toml | logic: logic_bench, logic_reset |
 | Stock OpenROAD flow, slow and fast, 5% derate | signoff/grest.toml | flow: flow_violations, flow_setup_slack, flow_hold_slack |
 | Array logic testbench and reset test | signoff/grest.toml | array_logic: array_logic_bench, array_logic_reset, fault_sequencer_overlap |
-| Array logic through the stock flow | signoff/grest.toml | array_flow: array_flow_violations, array_flow_setup_slack, array_flow_hold_slack |
+| Array logic through the stock flow, outside CI (make array-flow) | signoff/array/grest_array_flow.toml | array_flow: array_flow_violations, array_flow_setup_slack, array_flow_hold_slack |
 | Three cells on one line on transistors, every block extracted | signoff/grest.toml | array: array_held_error, array_move, array_cal_cycles |
 | Planted faults (two in circuits, one in the layout, two in the logic, one in the drawn DAC) | signoff/grest.toml, signoff/grest_core.toml, signoff/grest_trimdac.toml | fault_miller, fault_switch_on, fault_switch_on_model, fault_layout_pair, fault_logic_search_b, fault_sequencer_overlap, fault_dac_unit |
 | Design review cases | all three | doc/design_review.rst names the row or run of each |
@@ -260,6 +260,33 @@ its own slot. In that time its output moves by as much as the distance of its se
 0.45 V plus the trim range, up to 272 mV, so the host must not use that channel. Note that
 the sequencer waits on each cell's sample without a time limit, so a cell whose logic never
 samples stops the rounds.
+
+Three cells run on transistors in the array bench: every block extracted, their logic and the
+sequencer (CELLS = 3) in one d_cosim instance, the DAC a source with 5 ns edges behind
+1 kohm, and a line that also carries the other 61 cells' input capacitance (91.8 fF each, from
+the extracted blocks) and 366 ohm and 735 fF of wire over the array's height. The cells start
+up in turn, then two rounds run with cell 0 at 0.2 V and cells 1 and 2 trading 0.7 and
+0.325 V, and cell 1 is recalibrated in the second round. The held error is read at the end of
+the second round, and the move is the largest change of a held cell's output while another
+cell samples or calibrates.
+
+| Figure | Limit | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- | --- |
+| Held error, worst of three cells | at most 2 mV | 0.234 mV | 0.479 mV | 0.554 mV |
+| Largest move of a held cell | at most 2 mV | 0.657 mV | 0.638 mV | 0.713 mV |
+| Calibration, each cell | at most 64 cycles | 55 | 55 | 55 |
+
+These come from `signoff sim signoff/grest.toml array` at each corner on commit da9dc6f (the
+runs of `make array`), every block extracted. CI runs tt alone, because the deck takes 15 to
+16 minutes of CPU on one thread (939 s at tt with three other simulations on the machine).
+
+The model carries the whole array: grest_sequencer with 64 models in Icarus, at the 85 C
+parameters of the model_draws bench, over 16 arrays (1,024 parts). In rounds with eight
+back-to-back recalibration requests, the worst held error is 1.05 mV (median part 0.33 mV,
+99th percentile 0.83 mV) and the longest refresh interval 70.7 us. Parts calibrated at 0 C and
+held at 85 C lose up to 1.42 mV over a round, and after each cell is recalibrated at 85 C (one
+a round, 64 rounds) the worst is 1.13 mV (median 0.28 mV). These figures come from the model,
+in `signoff sim signoff/grest.toml model_draws --corner tt` on commit 1ea6c2e.
 
 ## Documents
 
