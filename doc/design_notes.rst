@@ -184,6 +184,26 @@ Trapezoidal ringing in the stress bench
    The trapezoidal method rang on fast logic edges and showed logic nodes at 2.2 V, which read
    as overstress. The stress bench uses Gear integration.
 
+Array bench hung in the co-simulation
+   The first array deck gave its logic one 45-bit output vector, and ngspice stopped advancing
+   at the first clock edge. The Icarus shim keeps each port of the module in one 32-bit word,
+   so the bits above 31 never arrived. grest_array_cosim.sv now has two output ports (the
+   cells' 30 control bits, and dac_code, ready, the resets and cal_done in 15 bits), which the
+   deck lists one after the other as one vector.
+
+Array bench at 22 minutes
+   With the hold bench's settings the three-cell deck took 1,332 s of CPU at tt and 29,995
+   time points, against a 15-minute budget. The DAC's B source on bare bridge outputs took
+   about 13 Newton iterations a point, and a 1 kohm load on each code bit brings that to 3.4.
+   The deck then sets xtrtol to 7 (ngspice's default truncation error factor, where the hold
+   bench keeps 1) and ramps the clock ticks over 500 ps in calibration and 100 ps in the
+   rounds, which gives 18,144 points and 866 s on a quiet machine, with every held error within
+   0.013 mV of the reference run at tt. Larger factors were tried and rejected: xtrtol 20 let
+   two cells calibrate to other codes, xtrtol 70 moved the held errors by about 0.15 mV, and
+   reltol 1e-3 changed the codes. About 8.7 ms of each Newton iteration is device evaluation
+   (three cells of 364 MOSFETs, 240 of them in the trim DAC, and 30 kit buffers), and four
+   calibrations make most of the points. Under load the deck takes 939 s, just over its budget.
+
 Model
 -----
 
@@ -564,14 +584,56 @@ Trim drift with a fast PMOS at 1.62 V (open)
    0.25 mV budget. The same devices at 1.98 V drift by 0.11 mV. Splitters held in saturation
    and a replica ratio tuned at this crossing are the fix, and it stays listed.
 
+Array
+-----
+
+The array bench runs three grest_cell, every block extracted, with grest_array set to three
+cells in one d_cosim instance. The line carries the other 61 cells' input capacitance
+(91.8 fF each at 0.45 V, the imaginary part of the admittance at 1 MHz into vin of one
+extracted cell in hold, 90 to 96 fF over the range, 75 fF of it the comparator's input stage
+behind its swap gates) and the wire over 64 rows at a pitch of 121.77 um (366 ohm and 735 fF
+of 1 um metal 3), in four sections with the three cells at the far end. The figures below are
+`signoff sim` of the array bench at each corner on commit da9dc6f (the deck that `make array`
+runs through signoff/array/grest_array.toml).
+
+======== ================================ ============ ============ =========
+Corner   Held error, cells 0, 1, 2 (mV)   Worst (mV)   Move (mV)    Cycles
+======== ================================ ============ ============ =========
+tt       +0.234, +0.224, -0.165           0.234        0.657        55
+ss_cold  -0.110, -0.135, -0.479           0.479        0.638        55
+ff_hot   -0.247, -0.139, -0.554           0.554        0.713        55
+======== ================================ ============ ============ =========
+
+The move is a kick of about 0.64 mV lasting about 10 ns on a held output when the line steps
+by 0.5 V, and what remains once it has settled is 0.15 mV or less. The likely path is the
+2.9 fF between the comparator's two input wires in the extracted comparator. The deck takes
+18,144 time points at tt (18,072 at ss_cold and 17,822 at ff_hot), and 866 s of CPU on one
+thread of a quiet machine, 939 s with other simulations running.
+
+The array's logic (grest_sequencer with 64 grest_ctrl, about 21,000 nets) goes through the
+stock flow in about 32 minutes on two threads, 23 of them in detailed routing, so it runs by
+`make array-flow` outside CI (signoff/pending, array_flow_in_ci). In that run synthesis gave
+18,425 cells (184,000 um2), placed at 37% of a 720 um square core (192,551 um2 of cells), and
+detailed routing ended with an empty violation report. No whole run with its timing report has
+been made yet, so the slack rows have no figure.
+
+Array bench past its time-out in CI
+   In the CI run of da9dc6f (six cores, with an OpenROAD run on two of them) the array deck
+   had not finished after its 30-minute time-out, and grest.toml failed on its three rows.
+   With every core taken and a model bench running six threads, the load was about 16 on six
+   cores, and the deck, which takes 866 s alone, ran more than twice as long. The bench and
+   its rows moved to signoff/array/grest_array.toml, which `make array` runs at the three
+   corners, and signoff/pending says that CI does not run them (array_in_ci).
+
 CI cost
 -------
 
 CI runs every configuration in signoff/ whole, and may run on a machine with two cores, where
 a run must end within 120 minutes. The budget is 25 minutes on eight cores and 90 minutes on
 two (110 once the array's bench and flow are in). The table gives what each bench, fault and
-configuration costs on commit dde85c7, with the array's benches and the new model_draws
-figure taken on the final code (each under signoff while two or three other simulations ran): its runs in one CI run, the CPU time (user plus
+configuration costs on commit dde85c7, with the array logic and the new model_draws figure
+taken on the final code (each under signoff while two or three other simulations ran). The
+array bench (866 s at tt alone) and the array flow (about 60 CPU-minutes) run outside CI: its runs in one CI run, the CPU time (user plus
 system) of one run at tt on one thread, and their product. Each bench was run alone with
 `signoff sim -j 1 CONFIG BENCH --corner tt` under /usr/bin/time, up to six benches side by side on
 cores 2 to 7 while a CI run held cores 0 and 1, so every core was busy and the figures are
@@ -603,11 +665,6 @@ taken off. A command bench counts every simulation that it starts.
      - 1
      - 1,952
      - 32.5
-   * - grest
-     - array (three cells on one line, at tt)
-     - 1
-     - 939
-     - 15.7
    * - grest
      - array_logic, and fault_sequencer_overlap (the same bench)
      - 2
@@ -727,7 +784,7 @@ taken off. A command bench counts every simulation that it starts.
      - Total
      - 
      - 
-     - about 206
+     - about 190
 
 The hold deck alone at tt, pinned to one core while the others were busy, takes 136.6 s of
 CPU (median of three whole-process runs) against 166.1 s for the deck of 7eea5be, a ratio

@@ -222,8 +222,9 @@ margins on the schematics), and anything not built yet stands in signoff/pending
      - The array bench with three cells cannot run in 10 minutes.
      - moderate
      - A 15-minute budget, tt in CI, the other corners from a make target.
-     - array bench at tt in CI (rows array_held_error, array_move, array_cal_cycles), and
-       `make array` for ss_cold and ff_hot, whose figures and run time the design notes keep.
+     - array bench (rows array_held_error, array_move, array_cal_cycles) at tt, ss_cold and
+       ff_hot by `make array`, whose figures and run time the design notes keep. It runs
+       outside CI, because in a CI run with every core taken it ran past its 30-minute time-out.
    * - R22
      - An 8-bit DAC code spread evenly over 0.2 to 0.7 V misses the 64 drive levels.
      - moderate

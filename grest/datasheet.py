@@ -47,17 +47,7 @@ LOGIC_ROWS = [
     ("flow_hold_slack", "Hold slack, slow and fast, 5% derate", "at least 0 ns"),
     ("array_logic_bench", "Array logic testbench failures", "none"),
     ("array_logic_reset", "Array output bits unknown after reset", "none"),
-    ("array_flow_violations", "Routed grest_sequencer with 64 grest_ctrl, violations", "none"),
-    ("array_flow_setup_slack", "Array setup slack, slow and fast, 5% derate", "at least 0 ns"),
-    ("array_flow_hold_slack", "Array hold slack, slow and fast, 5% derate", "at least 0 ns"),
 ]
-
-ARRAY_ROWS = [
-    ("array_held_error", "Held error of three cells on one line, end of the second round", "at most 2 mV"),
-    ("array_move", "Largest move of a held cell while the others refresh or recalibrate", "at most 2 mV"),
-    ("array_cal_cycles", "Longest calibration of the three cells", "at most 64 cycles"),
-]
-
 
 def read_values(run):
     """Rows of a run's spec/values.csv as {row: [(where, value, netlist)]}."""
@@ -222,7 +212,6 @@ def build(run, schematic_run, template, out):
         "RESULTS_TABLE": results_table(extracted, schematic, model),
         "MODEL_TABLE": simple_table(extracted, MODEL_ROWS, "Model"),
         "LOGIC_TABLE": simple_table(extracted, LOGIC_ROWS, "Icarus and OpenROAD"),
-        "ARRAY_TABLE": simple_table(extracted, ARRAY_ROWS, "Extracted, tt"),
         "MODEL_CODE": f"{model['model_code']:.0f}", "TRANSISTOR_CODE": f"{model['transistor_code']:.0f}",
         "DRAWS_P50": f"{model['held_error_p50_mv']:.2f}", "DRAWS_P99": f"{model['held_error_p99_mv']:.2f}",
     }

@@ -99,8 +99,8 @@ kT/C (43 uV rms on the extracted 2.21 pF) at every strobe and sample.
 Two trim rows are not met after three recorded attempts (doc/attempts/), because the step
 follows the poly resistor's corner. They print as unmet and out of reach, and stand in
 signoff/pending with their figures. trim_carry misses by 0.003 step in one of its twelve
-mismatch runs and stands there too, with its cause. The refresh array is later work, and the
-rule for its reset sequencer is listed there as well.
+mismatch runs and stands there too, with its cause. The array's transistor bench and its
+flow run outside CI, and signoff/pending says why (array_in_ci, array_flow_in_ci).
 
 One hold deck at tt takes 103 s of CPU on one thread of an idle machine (median of two runs).
 The whole CI run took 89 minutes (176 CPU-minutes) confined to two cores, within its 90-minute
@@ -135,7 +135,7 @@ signoff/pending with their causes (doc/design_notes.rst, crossed corners).
 | Stock OpenROAD flow, slow and fast, 5% derate | signoff/grest.toml | flow: flow_violations, flow_setup_slack, flow_hold_slack |
 | Array logic testbench and reset test | signoff/grest.toml | array_logic: array_logic_bench, array_logic_reset, fault_sequencer_overlap |
 | Array logic through the stock flow, outside CI (make array-flow) | signoff/array/grest_array_flow.toml | array_flow: array_flow_violations, array_flow_setup_slack, array_flow_hold_slack |
-| Three cells on one line on transistors, every block extracted | signoff/grest.toml | array: array_held_error, array_move, array_cal_cycles |
+| Three cells on one line on transistors, every block extracted, outside CI (make array) | signoff/array/grest_array.toml | array: array_held_error, array_move, array_cal_cycles |
 | Planted faults (two in circuits, one in the layout, two in the logic, one in the drawn DAC) | signoff/grest.toml, signoff/grest_core.toml, signoff/grest_trimdac.toml | fault_miller, fault_switch_on, fault_switch_on_model, fault_layout_pair, fault_logic_search_b, fault_sequencer_overlap, fault_dac_unit |
 | Design review cases | all three | doc/design_review.rst names the row or run of each |
 
@@ -149,7 +149,7 @@ signoff/pending with their causes (doc/design_notes.rst, crossed corners).
     make datasheet        # doc/datasheet.rst from the last sign-off run and a schematic run
     make crossed          # crossed corners, outside CI
     make array            # three cells on one line at tt, ss_cold and ff_hot, outside CI
-    make array-flow       # the array logic through the OpenROAD flow
+    make array-flow       # the array logic through the OpenROAD flow, outside CI
     make test             # measurement unit tests
 
 `make ci` is the test command: it builds the netlists and the logic, runs the unit tests and
@@ -276,9 +276,11 @@ cell samples or calibrates.
 | Largest move of a held cell | at most 2 mV | 0.657 mV | 0.638 mV | 0.713 mV |
 | Calibration, each cell | at most 64 cycles | 55 | 55 | 55 |
 
-These come from `signoff sim signoff/grest.toml array` at each corner on commit da9dc6f (the
-runs of `make array`), every block extracted. CI runs tt alone, because the deck takes 15 to
-16 minutes of CPU on one thread (939 s at tt with three other simulations on the machine).
+These come from `signoff sim` of the array bench at each corner on commit da9dc6f, every block
+extracted (the same deck that `make array` runs through signoff/array/grest_array.toml). The
+deck takes 866 s of CPU at tt on one thread of a quiet machine and 939 s with three other
+simulations running. In a CI run with every core taken it ran past its 30-minute time-out, so
+it runs outside CI, and signoff/pending says so (array_in_ci).
 
 The model carries the whole array: grest_sequencer with 64 models in Icarus, at the 85 C
 parameters of the model_draws bench, over 16 arrays (1,024 parts). In rounds with eight
