@@ -105,8 +105,11 @@ flow run outside CI, and signoff/pending says why (array_in_ci, array_flow_in_ci
 One hold deck at tt takes 103 s of CPU on one thread of an idle machine (median of two runs).
 The whole CI run took 89 minutes (176 CPU-minutes) confined to two cores, within its 90-minute
 budget, and 25 min 23 s (178 CPU-minutes) on eight cores, 23 s over its 25 minutes after three
-recorded attempts. The design notes keep the attempts and a table of what each bench costs
-(CI cost).
+recorded attempts. With the array's logic bench and the model of the array in, CI on a clean
+clone of f745e88 took 34 min 18 s (212 CPU-minutes) on eight cores, while another OpenROAD run
+held two of them, which is over the 30 minutes that the array allows. CI confined to two cores
+has not been timed with the array in. The design notes keep the attempts and a table of what
+each bench costs (CI cost).
 
 Outside CI, `make crossed` runs the shortest bench of each block at ten crossings of supply,
 temperature and process (signoff/crossed/). The whole cell meets every locked row at all of
