@@ -557,7 +557,9 @@ and C, fast devices with high R and C, and sf and fs at both ends. Figures come 
 of both configurations, extracted core with the DAC and comparator as schematics, and device
 margins on the schematic leaves. The whole cell calibrates in 55 cycles and meets every
 locked row at every crossing, with a held error of at most 1.31 mV (fs_hot_high). Note that
-in this kit sf gives fast NMOS and slow PMOS.
+in this kit sf gives fast NMOS and slow PMOS. The crossings take fs hot at 1.98 V only, and
+fs at 85 C and 1.62 V, which they leave out, misses the specification's 2 mV held error at
+0.2 V (next paragraph).
 
 Follower span with a fast PMOS and a slow NMOS (open)
    At fs_hot_high with a 0.2 V input, the pair's Vsg is 0.48 V and the load's Vgs 0.51 V,
@@ -566,9 +568,12 @@ Follower span with a fast PMOS and a slow NMOS (open)
    at five times the loads' current density) the follower error spans -3.41 to -2.44 mV
    before trim. The span after trim is 0.96 mV against the 0.1 mV budget, and the hold bench
    reads -1.31 mV at 0.2 V. ff_hot_low (0.24 mV) and fs_cold_low (0.13 mV) miss the same
-   way. Three sizings were tried on the schematic (a 75 um driver, a 2 um pair with a 100 um
-   driver, and doubled load, driver and dump widths); none kept every corner within 0.1 mV,
-   and the best left 0.18 mV. The first stage needs more headroom at the low end, with trimb
+   way. The span grows as the supply falls, and at fs, 85 C and 1.62 V, which the crossings
+   leave out, the cell misses the 2 mV held error at 0.2 V, whether it is calibrated there or
+   at 0 C. No binding row fails, because the specification's corners take NMOS and PMOS at
+   the same speed. Three sizings were tried on the schematic (a 75 um driver, a 2 um pair
+   with a 100 um driver, and doubled load, driver and dump widths); none kept every corner
+   within 0.1 mV, and the best left 0.18 mV. The first stage needs more headroom at the low end, with trimb
    at trima, and stays listed in signoff/pending.
 
 Trim range at low R (open)

@@ -234,7 +234,8 @@ margins on the schematics), and anything not built yet stands in signoff/pending
 Review of the first cut
 -----------------------
 
-The first cut's waveforms were read at each corner, and four repairs came out of it.
+The first cut's waveforms were read at each corner, and four repairs came out of it. F5
+corrects the documents.
 
 .. list-table::
    :header-rows: 1
@@ -272,6 +273,11 @@ The first cut's waveforms were read at each corner, and four repairs came out of
      - Split into the drop, the copy ratio and the splitter share, each fixed at its cause
        (third recorded attempt). The step's process spread remains.
      - trim bench (rows trim_drift, trim_step_drift, trim_step, trim_local_step).
+   * - F5
+     - Documents gave small-step held errors as the range's, and 1.31 mV as fs parts' bound.
+     - moderate
+     - Steps are at most 0.25 V; fs at 85 C, 1.62 V misses 2 mV at 0.2 V.
+     - README, datasheet, design notes.
 
 Held-error budget
 -----------------

@@ -39,6 +39,12 @@ sets of draws. The model column is the real-number model on the hold deck's own 
 tt, from the model bench of the same CI run, with its tables taken from block runs on the
 extracted blocks.
 
+The hold bench reaches each setpoint by a step of at most 0.25 V from the value held before
+it: 0.2 V after the 0.45 V calibration, then 0.325, 0.45, 0.575 and 0.7 V. Its rows give the
+held error over the range for such steps. A setpoint reached by a full-scale step holds further
+off by the previous-value part of the held-error budget (0.24 mV for a 0.5 V step, design
+review, Held-error budget), which the bench does not measure.
+
 | Figure | Limit | tt sch | tt ext | tt model | ss_cold sch | ss_cold ext | ff_hot sch | ff_hot ext | Bench |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | Held error, 0.2 to 0.7 V, after calibration | 2 mV | 0.63 | 0.34 | 0.383 | 0.24 | 0.72 | 0.13 | 0.62 | hold |
@@ -113,9 +119,14 @@ each bench costs (CI cost).
 
 Outside CI, `make crossed` runs the shortest bench of each block at ten crossings of supply,
 temperature and process (signoff/crossed/). The whole cell meets every locked row at all of
-them, with a held error of at most 1.31 mV. The trim DAC's step, range and drift and the
-buffer's follower span miss their project budgets at some crossings, and those rows stand in
-signoff/pending with their causes (doc/design_notes.rst, crossed corners).
+them, with a held error of at most 1.31 mV. The crossings take fs hot at 1.98 V only: fs at
+85 C and 1.62 V, which they leave out, misses the specification's 2 mV held error at 0.2 V,
+whether the cell is calibrated there or at 0 C. That is the follower-span mechanism (the
+input pair's small drain-source voltage at a 0.2 V input), and it grows as the supply falls.
+The specification's corners take NMOS and PMOS at the same speed (typical, slow or fast), so
+no binding row fails there. The trim DAC's step, range and drift and the buffer's follower
+span miss their project budgets at some crossings, and those rows stand in signoff/pending
+with their causes (doc/design_notes.rst, crossed corners).
 
 ## Where each part is judged
 
