@@ -130,9 +130,10 @@ model: all
 # Datasheet from the last sign-off run of grest.toml and a schematic run of the same benches
 RUN           ?= build/signoff/grest
 SCHEMATIC_RUN ?= build/schematic
+RUN_NAME      ?=
 
 datasheet: $(RUN)/spec/values.csv $(SCHEMATIC_RUN)/spec/values.csv
-	python3 -m grest.datasheet --run $(RUN) --schematic-run $(SCHEMATIC_RUN)
+	python3 -m grest.datasheet --run $(RUN) --schematic-run $(SCHEMATIC_RUN) $(if $(RUN_NAME),--run-name "$(RUN_NAME)")
 
 $(RUN)/spec/values.csv:
 	@echo "make datasheet: no sign-off run in $(RUN); run make signoff first"; exit 1

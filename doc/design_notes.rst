@@ -568,13 +568,13 @@ Follower span with a fast PMOS and a slow NMOS (open)
    at five times the loads' current density) the follower error spans -3.41 to -2.44 mV
    before trim. The span after trim is 0.96 mV against the 0.1 mV budget, and the hold bench
    reads -1.31 mV at 0.2 V. ff_hot_low (0.24 mV) and fs_cold_low (0.13 mV) miss the same
-   way. The span grows as the supply falls, and at fs, 85 C and 1.62 V, which the crossings
-   leave out, the cell misses the 2 mV held error at 0.2 V, whether it is calibrated there or
-   at 0 C. No binding row fails, because the specification's corners take NMOS and PMOS at
-   the same speed. Three sizings were tried on the schematic (a 75 um driver, a 2 um pair
-   with a 100 um driver, and doubled load, driver and dump widths); none kept every corner
-   within 0.1 mV, and the best left 0.18 mV. The first stage needs more headroom at the low end, with trimb
-   at trima, and stays listed in signoff/pending.
+   way. At fs and 85 C the mechanism grows as the supply falls, and at 1.62 V, which the
+   crossings leave out, the cell misses the 2 mV held error at 0.2 V, whether it is
+   calibrated there or at 0 C. No binding row fails, because the specification's corners take
+   NMOS and PMOS at the same speed. Three sizings were tried on the schematic (a 75 um driver,
+   a 2 um pair with a 100 um driver, and doubled load, driver and dump widths); none kept
+   every corner within 0.1 mV, and the best left 0.18 mV. The first stage needs more headroom
+   at the low end, with trimb at trima, and stays listed in signoff/pending.
 
 Trim range at low R (open)
    The step is the 10 uA input times the segmented drop resistor, so low R with slow devices

@@ -27,10 +27,10 @@ a 0.2 to 0.7 V setpoint.
 ## Results
 
 The figures below come from ngspice in two runs of the same configuration,
-signoff/grest.toml. The extracted columns are the CI run of commit dde85c7 (`bash .ci/run` on
-a clean clone confined to two cores), where every analog block (grest_core with the switch,
-hold capacitor and buffer, grest_comparator and grest_trimdac) is simulated as extracted from
-its layout. Only the routes of grest_cell between the blocks and the kit buffers on the logic
+signoff/grest.toml. The extracted columns are the CI run of commit 2f8f6cd (`bash .ci/run` on
+a clean clone with an empty HOME, eight cores), where every analog block (grest_core with the
+switch, hold capacitor and buffer, grest_comparator and grest_trimdac) is simulated as
+extracted from its layout. Only the routes of grest_cell between the blocks and the kit buffers on the logic
 pins are estimates. The schematic columns are `signoff sim --schematic` of the same benches on
 the same commit. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C)
 and ff_hot (1.98 V, 85 C, low R and C). A mismatch sample draws other values in the flat
@@ -79,7 +79,7 @@ The project's own rows, from the same CI run (every block extracted):
 The drawn core (signoff/grest_core.toml) has no DRC error, matches its schematic in LVS,
 covers 13,792 um2 (115 by 120 um) and acquires a 0.5 V step in 133 to 193 ns on its own.
 Its extracted coupling from vin to vhold is 0.147 fF. The device margins of the buffer
-(signoff/grest_leaves.toml, schematics) are at least 96 mV, and the follower error changes by
+(signoff/grest_leaves.toml, schematics) are at least 95.7 mV, and the follower error changes by
 at most 0.071 mV over the range.
 
 The real-number model, the calibration logic and its flow, from the same CI run:
@@ -90,7 +90,9 @@ The real-number model, the calibration logic and its flow, from the same CI run:
 | Trim code of the hold deck and of the model's own search | reported | 34 and 34 | model |
 | 64-level transfer, worst held error (model) | 2 mV | 0.369 | model |
 | Held error, worst of 1,000 model parts with mismatch, comparator noise and kT/C | 2 mV | 1.16 (median 0.57) | model_draws |
-| Held error after a 64 us array round at 85 C, worst of 1,000 parts | 2 mV | 1.08 | model_draws |
+| Array at 85 C, held error over rounds with eight back-to-back recalibrations, worst of 1,024 parts | 2 mV | 1.05 (median 0.33) | model_draws |
+| Array at 85 C, longest refresh interval | 71 us | 70.7 | model_draws |
+| Array at 85 C, parts calibrated at 0 C, then each recalibrated at 85 C, worst of 1,024 | 2 mV | 1.13 (median 0.28) | model_draws |
 | Held error at 85 C of parts calibrated at 0 C, worst of 1,000 | 2 mV | 1.59 | model_draws |
 | Logic testbench failures (Icarus, around the model) | 0 | 0 | logic |
 | Output bits of grest_ctrl unknown after reset | 0 | 0 | logic |
@@ -112,21 +114,20 @@ One hold deck at tt takes 103 s of CPU on one thread of an idle machine (median 
 The whole CI run took 89 minutes (176 CPU-minutes) confined to two cores, within its 90-minute
 budget, and 25 min 23 s (178 CPU-minutes) on eight cores, 23 s over its 25 minutes after three
 recorded attempts. With the array's logic bench and the model of the array in, CI on a clean
-clone of f745e88 took 34 min 18 s (212 CPU-minutes) on eight cores, while another OpenROAD run
-held two of them, which is over the 30 minutes that the array allows. CI confined to two cores
-has not been timed with the array in. The design notes keep the attempts and a table of what
-each bench costs (CI cost).
+clone of 2f8f6cd took 21 min 03 s (150 CPU-minutes) on eight cores of an idle machine, within
+the 30 minutes that the array allows. CI confined to two cores has not been timed with the
+array in. The design notes keep the attempts and a table of what each bench costs (CI cost).
 
 Outside CI, `make crossed` runs the shortest bench of each block at ten crossings of supply,
 temperature and process (signoff/crossed/). The whole cell meets every locked row at all of
 them, with a held error of at most 1.31 mV. The crossings take fs hot at 1.98 V only: fs at
 85 C and 1.62 V, which they leave out, misses the specification's 2 mV held error at 0.2 V,
-whether the cell is calibrated there or at 0 C. That is the follower-span mechanism (the
-input pair's small drain-source voltage at a 0.2 V input), and it grows as the supply falls.
-The specification's corners take NMOS and PMOS at the same speed (typical, slow or fast), so
-no binding row fails there. The trim DAC's step, range and drift and the buffer's follower
-span miss their project budgets at some crossings, and those rows stand in signoff/pending
-with their causes (doc/design_notes.rst, crossed corners).
+whether the cell is calibrated there or at 0 C. That is the follower-span mechanism (the input
+pair's small drain-source voltage at a 0.2 V input), which at fs and 85 C grows as the supply
+falls. The specification's corners take NMOS and PMOS at the same speed (typical, slow or
+fast), so no binding row fails there. The trim DAC's step, range and drift and the buffer's
+follower span miss their project budgets at some crossings, and those rows stand in
+signoff/pending with their causes (doc/design_notes.rst, crossed corners).
 
 ## Where each part is judged
 
@@ -302,7 +303,7 @@ back-to-back recalibration requests, the worst held error is 1.05 mV (median par
 99th percentile 0.83 mV) and the longest refresh interval 70.7 us. Parts calibrated at 0 C and
 held at 85 C lose up to 1.42 mV over a round, and after each cell is recalibrated at 85 C (one
 a round, 64 rounds) the worst is 1.13 mV (median 0.28 mV). These figures come from the model,
-in `signoff sim signoff/grest.toml model_draws --corner tt` on commit 1ea6c2e.
+in the model_draws bench of the CI run of 2f8f6cd.
 
 ## Documents
 
@@ -314,7 +315,7 @@ in `signoff sim signoff/grest.toml model_draws --corner tt` on commit 1ea6c2e.
   cause and fix.
 - doc/datasheet.rst: pins, operating conditions, results with schematic, extracted and
   model columns, and the main curves, generated by `make datasheet` from doc/datasheet.rst.in
-  (now from the CI run of dde85c7 and a schematic run of the same commit).
+  (now from the CI run of 2f8f6cd and a schematic run of the same commit).
 - doc/grest_core_layout.png, doc/grest_comparator_layout.png and doc/grest_trimdac_layout.png:
   the drawn blocks (`make layout-png`).
 
